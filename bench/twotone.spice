@@ -1,0 +1,103 @@
+* qualinea two-tone linearity at 2.35 and 2.45 GHz
+
+.include ../netlist/qualinea.spice
+.include host.spice
+
+.param trim_search=0
+.param trim=trim_held
+.param aux_level=1
+.param pin=-25
+.param tone_amplitude={sqrt(8*100*1e-3*10**(pin/10))/2}
+
+xsupply vdd 0 host_supply
+xreference iref vdd 0 host_reference
+xtrim trim0 trim1 trim2 0 host_trim code={trim}
+vaux_en aux_en 0 {vdd*aux_level}
+vbias_on bias_on 0 {vdd}
+vcharge charge 0 0
+vcas_on cas_on 0 {vdd}
+vsearch search 0 {trim_search}
+vheld held 0 {trim_held}
+
+* two tones from 50 ohm a side through the balun
+vtone1_p source_p mid_p sin(0 {tone_amplitude} 2.35g)
+vtone2_p mid_p 0 sin(0 {tone_amplitude} 2.45g)
+vtone1_n source_n mid_n sin(0 {-tone_amplitude} 2.35g)
+vtone2_n mid_n 0 sin(0 {-tone_amplitude} 2.45g)
+rsource_p source_p rfin_p 50
+rsource_n source_n rfin_n 50
+
+xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
+xload rfout_p rfout_n 0 host_load
+
+.option reltol=1e-6 method=gear
+
+.control
+save rfout_p rfout_n v.xsupply.vsupply#branch xsupply.vdd_ideal search held
+op
+let searching = v(search)
+let held = v(held)
+set held_code = "$&held"
+set best_code = 0
+set best_im3 = 1
+
+* trim search on the worse IM3 product of a short window
+if searching > 0.5
+  set code = 0
+  while $code < 8
+    alterparam trim = $code
+    reset
+    tran 5p 30n 10n 5p
+    let vo = v(rfout_p) - v(rfout_n)
+    linearize vo
+    let im3_low = 2*sqrt(mean(vo*cos(2*pi*2.25e9*time))^2 + mean(vo*sin(2*pi*2.25e9*time))^2)
+    let im3_high = 2*sqrt(mean(vo*cos(2*pi*2.55e9*time))^2 + mean(vo*sin(2*pi*2.55e9*time))^2)
+    let im3 = max(im3_low, im3_high)
+    echo search code $code im3 $&im3
+    if im3 < $best_im3
+      set best_im3 = "$&im3"
+      set best_code = $code
+    end
+    let next = $code + 1
+    set code = "$&next"
+  end
+else
+  set best_code = "$&held"
+end
+
+* windows: aux on, aux off, aux on 10 dB lower
+alterparam trim = $best_code
+alterparam aux_level = 1
+alterparam pin = -25
+reset
+tran 5p 70n 50n 5p
+let supply_power = -v(xsupply.vdd_ideal)*v.xsupply.vsupply#branch
+meas tran supply_average avg supply_power from=50n to=70n
+let pdc_mw = supply_average*1e3
+echo pdc_mw = $&pdc_mw
+let vo = v(rfout_p) - v(rfout_n)
+linearize vo
+wrdata tones_on.txt vo
+
+alterparam aux_level = 0
+reset
+tran 5p 70n 50n 5p
+let vo = v(rfout_p) - v(rfout_n)
+linearize vo
+wrdata tones_off.txt vo
+
+alterparam aux_level = 1
+alterparam pin = -35
+reset
+tran 5p 70n 50n 5p
+let vo = v(rfout_p) - v(rfout_n)
+linearize vo
+wrdata tones_low.txt vo
+
+* a searched code must equal the code held at the other corners
+let trim_offset = abs($best_code - $held_code)
+echo trim_code = $best_code
+echo trim_offset = $&trim_offset
+.endc
+
+.end
