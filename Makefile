@@ -1,10 +1,17 @@
-# qualinea build targets
+# qualinea build, benches and tests
 
 IVERILOG ?= iverilog
+PYTHON   ?= python3
 BUILD    := build
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl clean
+.PHONY: all setup rtl run test signoff pytest pending trim-sweep crossings clean
 all: rtl
+
+# Python packages the measurements import
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # Sequencer for ngspice d_cosim
 SEQUENCER_SOURCES := rtl/qualinea_seq.sv
@@ -16,6 +23,29 @@ $(BUILD)/qualinea_seq.vvp: $(SEQUENCER_SOURCES) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# Typical-corner benches
+TT_BENCHES := twotone sparam wakeup shutdown compression noise
+
+run: setup rtl
+	signoff sim signoff/qualinea.toml $(TT_BENCHES) --corner tt --samples 0
+
+# Sign-off, measurement tests and the open items
+test: setup rtl pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Eight trim codes at tt, outside CI
+trim-sweep: setup rtl
+	signoff sim signoff/qualinea.toml trim_sweep --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations of this release found in the plan itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Auxiliary pair placed at its gm3 peak (inversion coefficient near 0.7). There a code step moves gm3 by under 2 % and only one way, and the weak-inversion temperature law does not hold. At ss_cold the residual left about 1.5 dB of IMD3 improvement.
+     - serious
+     - Auxiliary pair at about 0.15 uA/um, well below its peak near 3 uA/um. Codes step vb_aux by 5.4 mV, which moves the auxiliary gm3 by 8 to 12 % a code, always the same way.
+     - ``imd3_improvement`` rows at every corner and under mismatch. The trim sweep (``make trim-sweep``) is recorded in the datasheet and shows a monotonic gm3.
+   * - 2
+     - With the default reltol of 1e-3 the two-tone bench cannot resolve IM3 products near 0.1 mV on a 1.15 V drain.
+     - serious
+     - Every deck sets reltol of 1e-5 or tighter (the two-tone deck 1e-6). A third window at 10 dB less drive must show IM3 falling by 28 to 32 dB.
+     - Row ``im3_slope``, and the known-cubic tests of ``measure/tones.py``.
+   * - 3
+     - iref left open between en rising and bias_on rising. 50 uA into the pin capacitance drives it past 1.5 V.
+     - serious
+     - The reference diode sits on the pin in every state. Only its copies are gated.
+     - Row ``iref_pin`` in the wake-up bench (highest pin voltage at most 1.08 V).
+   * - 4
+     - Power-down pulled PMOS current-source gates to vss, which turns them fully on. Shutdown current would exceed 5 uA by over 100 times.
+     - serious
+     - NMOS bias gates go to vss and PMOS gates to vdd. The comparator output is held low. The power-down level of each node is listed in the datasheet.
+     - Row ``shutdown`` at ff_hot (0.30 uA).
+   * - 5
+     - An auxiliary gate fed from rfin by its own small capacitor lags the main gate by about 31 degrees, which caps the cancellation near 5.8 dB.
+     - moderate
+     - Each auxiliary gate is coupled from its own main gate, after the input coupling capacitor.
+     - ``imd3_improvement`` rows.
+   * - 6
+     - A diode-connected replica at Vds = Vgs differs from the auxiliary devices at about 0.3 V by 5 to 20 mV of DIBL, and a ladder hung from its gate draws its current.
+     - moderate
+     - The replica sits under a small cascode on the cascode gate line, at the cascode's current density. The ladder has its own source into the replica node and its own sink at the bottom.
+     - Two-tone bench at ss_cold and ff_hot.
+   * - 7
+     - Mismatch rows were measured on untrimmed dies.
+     - moderate
+     - At tt the two-tone deck searches the code for the nominal die and for each sample, then takes its windows at that code.
+     - ``oip3_mismatch`` and ``imd3_improvement_mismatch`` rows, with ``trim_code`` printed.
+   * - 8
+     - vcas got no fast charge, ready watched vb_main only, and the charge window ignored the input coupling capacitors on vb_main.
+     - moderate
+     - vcas is driven by 200 uA while bias_on is high and has no filter resistor. The vb_main feed (175 uA) charges the filter and both coupling capacitors. ready rises no sooner than four cycles after cas_on.
+     - Wake-up bench at every corner (rows ``function``, ``startup``, ``wakeup``, ``wakeup_drift``).
+   * - 9
+     - Gain at ss and 85 C came to 9.6 to 10.2 dB with 60 mS of gm, because the main current does not track temperature.
+     - moderate
+     - The main pair runs at higher current density (row 17) and the L-match sets a drain load above the 100 ohm of the plan to hold the gain.
+     - ``gain`` rows. The ss at 85 C crossing is a listed open item.
+   * - 10
+     - Cascode Vds passes 1.5 V. The coils kick the drains at power-down, and at +5 dBm output the drain swings past 1.76 V.
+     - moderate
+     - The cascode gates are pulled down slowly (long-channel pull-down, tens of ns). The compression peak is printed.
+     - Row ``vds_power_down`` (1.23 V at ff_hot). Stretch row ``vds_compression`` reads 1.69 V at the 1 dB point, listed.
+   * - 11
+     - vcas headroom at ss_cold with a cascode as wide as the main device.
+     - moderate
+     - Cascode four times the main width.
+     - Two-tone and wake-up benches at ss_cold.
+   * - 12
+     - The OIP3 margin was 1.5 dB, and a 170:1 mirror from 50 uA has about 10 % current mismatch.
+     - moderate
+     - The main mirror diode is one finger of the main device, fed 3.5 times iref (175 uA), so the ratio is 50.
+     - ``oip3_mismatch`` row.
+   * - 13
+     - The CPU count was about ten times too low.
+     - moderate
+     - Counts per bench. Wake-up runs at 10 ps to 1.5 us (150,000 points). The two-tone search uses eight 20 ns transients, each about 4,000 saved points.
+     - CI time of each landing.
+   * - 14
+     - Stability was judged on the differential mode only.
+     - moderate
+     - The S-parameter bench also evaluates the common-mode two-port.
+     - Row ``stability_k_common_mode``.
+   * - 15
+     - The wake-up bench took a still drifting amplitude as its settled value, so a slow bias error (a 10 us filter, vb_main 25 mV low) reads 0.04 dB and passes.
+     - moderate
+     - The deck holds a second copy of the analog top at its running point (bias_on and cas_on high, charge low) with the same tone, and both ``settle_db`` and ``drift_db`` compare against that copy.
+     - Rows ``wakeup`` and ``wakeup_drift``.
+   * - 16
+     - Typical and the other corners could pass with different codes, because the code found at tt was only printed.
+     - moderate
+     - The nominal tt run prints ``trim_offset``, the distance between the code found and the code held in ``bench/host.spice``, and it must be zero. Mismatch samples are exempt.
+     - Row ``trim_agreement``.
+   * - 17
+     - The plan's main pair at gm/Id of 8 (about 40 uA/um) sits below the zero of its gm3 on this kit, where gm3 is positive at every corner. An auxiliary pair would then add to the third-order term instead of cancelling it.
+     - serious
+     - Main pair at about 87 uA/um (100 um at 8.75 mA), where gm3 is negative at tt, ss_cold and ff_hot. gm is about 48 mS, so the drain load was raised to keep the gain.
+     - ``gain`` and ``imd3_improvement`` rows.
+   * - 18
+     - The drain swing through the cascode and the L-match, not the main gm3, sets most of the third-order product. At tt the main gm3 accounts for about -76 dBc while the output reads about -62 dBc, so the auxiliary pair moves IMD3 by well under 3 dB.
+     - serious
+     - Open. The improvement rows are listed as unmet with their best figures.
+     - ``imd3_improvement`` rows.

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuits and benches were built, with its cause and the fix.
+
+Main pair on the wrong side of its gm3 zero
+-------------------------------------------
+
+A DC sweep of one 100 um main device at tt showed gm3 crossing zero near 50 uA/um (gm/Id about 7.4). At the planned gm/Id of 8 the main gm3 is positive, so the auxiliary pair would have added to it. The cause is the short-channel device, whose mobility degradation only takes over above that density. The main pair now runs at about 87 uA/um, where gm3 is negative at tt, ss_cold and ff_hot, and the lost gm is made up by a higher drain load.
+
+Output swing sets IM3
+---------------------
+
+With the first L-match (8 nH shunt coils, 14 um series capacitors) the gain was 13.7 dB but OIP3 only +11.8 dBm, and the auxiliary pair did not move IM3 at all. The drain swing pushed the cascode towards triode in the troughs. Raising vcas made it worse (+8.4 dBm at 1.1 V). The match was changed to 6 nH and 20 um capacitors, which gives about 11 dB and +15.5 dBm. The auxiliary pair still moves IM3 by well under 1 dB, because the remaining product comes from the output side and not from the main gm3. This is still open.
+
+Control vectors lost between analyses
+-------------------------------------
+
+In the two-tone deck, loop counters made with ``let`` disappeared after each transient, because ngspice makes a new plot for every analysis and ``let`` writes into the current one. The search loop and the held code now use ``set`` variables, read back with ``$&``.
+
+Scalar ``max`` in control blocks
+--------------------------------
+
+``max`` in an ngspice control block takes exactly two arguments. The shutdown deck first passed four, then a vector, and both failed. The peak is now taken with nested two-argument calls.
+
+Comparator crowbar and clamp current
+------------------------------------
+
+The first ready comparator used one inverter, whose input rests near 0.45 V when settled, and drew 1 to 2 uA of crowbar current. With two inverters, clamping the OTA output to vss in power-down then drew 50 to 80 uA through the input pair. A PMOS header now opens the load mirror in power-down.
+
+Comparator headroom at ss_cold
+------------------------------
+
+With 4 um by 2 um PMOS loads the load VSG was 0.63 V at 1.08 V and -40 C, which put the vref input device in triode and left the OTA a gain of about 3. The loads were widened to 16 um, which leaves about 0.2 V across the input device.
