@@ -30,10 +30,10 @@ bgate_m2 g_m2 0 v=v(xdut.vb_aux)-2*step
 bgate_m1 g_m1 0 v=v(xdut.vb_aux)-step
 bgate_p1 g_p1 0 v=v(xdut.vb_aux)+step
 bgate_p2 g_p2 0 v=v(xdut.vb_aux)+2*step
-xprobe_m2 d_m2 g_m2 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
-xprobe_m1 d_m1 g_m1 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
-xprobe_p1 d_p1 g_p1 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
-xprobe_p2 d_p2 g_p2 0 0 sg13_lv_nmos w=64u l=0.13u ng=32
+xprobe_m2 d_m2 g_m2 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
+xprobe_m1 d_m1 g_m1 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
+xprobe_p1 d_p1 g_p1 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
+xprobe_p2 d_p2 g_p2 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
 vstep step_node 0 {step}
 
 .control

@@ -30,7 +30,7 @@ rsource_n source_n rfin_n 50
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
 xload rfout_p rfout_n 0 host_load
 
-.option reltol=1e-6 method=gear
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear
 
 .control
 save rfout_p rfout_n v.xsupply.vsupply#branch xsupply.vdd_ideal search held
@@ -41,17 +41,21 @@ set held_code = "$&held"
 set best_code = 0
 set best_im3 = 1
 
-* trim search on the worse IM3 product of a short window
+* trim search on the worse IM3 product of the same settled window
 if searching > 0.5
   set code = 0
   while $code < 8
     alterparam trim = $code
     reset
-    tran 5p 30n 10n 5p
+    tran 5p 70n 50n 5p
     let vo = v(rfout_p) - v(rfout_n)
     linearize vo
-    let im3_low = 2*sqrt(mean(vo*cos(2*pi*2.25e9*time))^2 + mean(vo*sin(2*pi*2.25e9*time))^2)
-    let im3_high = 2*sqrt(mean(vo*cos(2*pi*2.55e9*time))^2 + mean(vo*sin(2*pi*2.55e9*time))^2)
+    * Drop the closing point, or the tones leak into the IM3 bins.
+    let last = length(vo) - 2
+    let window = vo[0,$&last]
+    let moment = time[0,$&last]
+    let im3_low = 2*sqrt(mean(window*cos(2*pi*2.25e9*moment))^2 + mean(window*sin(2*pi*2.25e9*moment))^2)
+    let im3_high = 2*sqrt(mean(window*cos(2*pi*2.55e9*moment))^2 + mean(window*sin(2*pi*2.55e9*moment))^2)
     let im3 = max(im3_low, im3_high)
     echo search code $code im3 $&im3
     if im3 < $best_im3

@@ -15,7 +15,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 1
      - Auxiliary pair placed at its gm3 peak (inversion coefficient near 0.7). There a code step moves gm3 by under 2 % and only one way, and the weak-inversion temperature law does not hold. At ss_cold the residual left about 1.5 dB of IMD3 improvement.
      - serious
-     - Auxiliary pair at about 0.15 uA/um, well below its peak near 3 uA/um. Codes step vb_aux by 5.4 mV, which moves the auxiliary gm3 by 8 to 12 % a code, always the same way.
+     - Auxiliary pair at 0.4 to 1 uA/um, below the top of its gm3 curve near 3 uA/um. Codes step vb_aux by 5.5 mV, which moves the auxiliary gm3 by 2 to 8 % a code, always the same way. The steps are smaller than the plan's 12 to 18 % because the pair had to be biased higher to cancel the whole third-order term (row 18).
      - ``imd3_improvement`` rows at every corner and under mismatch. The trim sweep (``make trim-sweep``) is recorded in the datasheet and shows a monotonic gm3.
    * - 2
      - With the default reltol of 1e-3 the two-tone bench cannot resolve IM3 products near 0.1 mV on a 1.15 V drain.
@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - Power-down pulled PMOS current-source gates to vss, which turns them fully on. Shutdown current would exceed 5 uA by over 100 times.
      - serious
      - NMOS bias gates go to vss and PMOS gates to vdd. The comparator output is held low. The power-down level of each node is listed in the datasheet.
-     - Row ``shutdown`` at ff_hot (0.30 uA).
+     - Row ``shutdown`` at ff_hot (0.31 uA).
    * - 5
      - An auxiliary gate fed from rfin by its own small capacitor lags the main gate by about 31 degrees, which caps the cancellation near 5.8 dB.
      - moderate
@@ -61,11 +61,11 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - Cascode Vds passes 1.5 V. The coils kick the drains at power-down, and at +5 dBm output the drain swings past 1.76 V.
      - moderate
      - The cascode gates are pulled down slowly (long-channel pull-down, tens of ns). The compression peak is printed.
-     - Row ``vds_power_down`` (1.23 V at ff_hot). Stretch row ``vds_compression`` reads 1.69 V at the 1 dB point, listed.
+     - Row ``vds_power_down`` (1.18 V at ff_hot). Stretch row ``vds_compression`` reads 1.61 V at the 1 dB point, listed.
    * - 11
      - vcas headroom at ss_cold with a cascode as wide as the main device.
      - moderate
-     - Cascode four times the main width.
+     - Cascode eight times the main width. vcas is set 0.55 V above a cascode-density diode, and at ss_cold it rests about 0.1 V under the supply, where the feed runs out of headroom.
      - Two-tone and wake-up benches at ss_cold.
    * - 12
      - The OIP3 margin was 1.5 dB, and a 170:1 mirror from 50 uA has about 10 % current mismatch.
@@ -100,5 +100,10 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 18
      - The drain swing through the cascode and the L-match, not the main gm3, sets most of the third-order product. At tt the main gm3 accounts for about -76 dBc while the output reads about -62 dBc, so the auxiliary pair moves IMD3 by well under 3 dB.
      - serious
-     - Open. The improvement rows are listed as unmet with their best figures.
-     - ``imd3_improvement`` rows.
+     - The main drains were raised to about 0.55 V (cascode 800 um) and the auxiliary pair was given its own cascode on the same gate line, with its drain joined to the main drain. The auxiliary pair grew to 256 um and its replica current to 75 uA. The improvement is now 3.7 to 12.4 dB over the three corners with one held code.
+     - ``imd3_improvement`` rows, and the trim sweep.
+   * - 19
+     - Once the third-order term is cancelled, what is left is not a pure cubic, so IM3 falls by 25 to 27 dB (not 30) for 10 dB less drive at tt and ss_cold. A tighter vntol (1e-9) and abstol gave the same figures, so this is not the numerical floor.
+     - minor
+     - None in the circuit. The ``im3_slope`` row is listed as unmet.
+     - Row ``im3_slope``.

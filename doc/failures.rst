@@ -32,3 +32,13 @@ Comparator headroom at ss_cold
 ------------------------------
 
 With 4 um by 2 um PMOS loads the load VSG was 0.63 V at 1.08 V and -40 C, which put the vref input device in triode and left the OTA a gain of about 3. The loads were widened to 16 um, which leaves about 0.2 V across the input device.
+
+Auxiliary pair on the main cascode source
+-----------------------------------------
+
+With the auxiliary drain on the cascode source, the drain swing reached the main device through the cascode's DIBL and the main pair sat close to triode (Vds 0.37 V against a Vdsat of 0.30 V). The cross terms of gate and drain then made the main drain current about -64 dBc, and the auxiliary contribution, seen through the same node, was 6 to 10 dB too small to reach it. The cascode was widened to 800 um with vcas about 1.1 V, and the auxiliary pair now has its own cascode. The improvement at tt went from 0.8 dB to 12 dB.
+
+Leakage in the trim search
+--------------------------
+
+The first trim search picked code 0 while the measured windows were best at code 2. The search's in-deck DFT ran over the closed window, whose duplicated end point leaks the two -14 dBm tones into the 2.55 GHz bin at about the level of the IM3 product. The search now drops the closing point, and a 10 uV line under a 1 V tone reads within 0.1 %.

@@ -2,15 +2,15 @@
 
 .subckt qualinea_auxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep aux_sel vb_aux
 
-* replica current, 12.5 uA puts the replica at 2.6 times the auxiliary density
-xrep_feed rep pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+* replica current, 75 uA puts the replica near 2.6 times the auxiliary density
+xrep_feed rep pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
 
 * ladder source into the replica node and matching sink at the bottom, 12.5 uA each
 xlad_feed rep pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
 xlad_sink tap0 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
-* ladder, 22 mV to the top tap then 5 mV a code
-xr7 rep tap7 vss rppd w=2u l=13.4u
+* ladder, 55 mV to the top tap then 5.5 mV a code
+xr7 rep tap7 vss rppd w=2u l=33.9u
 xr6 tap7 tap6 vss rppd w=2u l=3u
 xr5 tap6 tap5 vss rppd w=2u l=3u
 xr4 tap5 tap4 vss rppd w=2u l=3u
@@ -56,8 +56,8 @@ xsel_pass tap_sel aux_on aux_sel vss sg13_lv_nmos w=2u l=0.13u ng=1
 xsel_off aux_sel aux_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xaux_off vb_aux aux_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* vb_aux filter, 20 kohm and 5 pF
-xrfilt aux_sel vb_aux vss rppd w=0.5u l=38u
+* vb_aux filter, 5 kohm and 5 pF
+xrfilt aux_sel vb_aux vss rppd w=0.5u l=9.5u
 xcfilt vb_aux vss cap_cmim w=57u l=57u
 
 .ends qualinea_auxbias

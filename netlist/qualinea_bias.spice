@@ -24,19 +24,21 @@ xnbias_off nbias bias_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * main mirror diode under its cascode, 175 uA so the 50-finger pair runs 8.75 mA
 xmfeed vb_raw pbias vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14
-xmcas vb_raw vcas mdiode_d vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmcas vb_raw vcas mdiode_d vss sg13_lv_nmos w=16u l=0.13u ng=8
 xmdiode mdiode_d vb_raw vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xraw_off vb_raw bias_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* vb_main filter, 20 kohm and 10 pF
-xrfilt vb_raw vb_main vss rppd w=0.5u l=38u
+* vb_main filter, 5 kohm and 10 pF, settled within the first microsecond
+xrfilt vb_raw vb_main vss rppd w=0.5u l=9.5u
 xcfilt vb_main vss cap_cmim w=81u l=81u
 xmain_off vb_main bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* vcas, cascode Vgs plus 0.33 V for the main drains; 200 uA charges 30 pF in 150 ns
+* vcas, cascode Vgs plus 0.55 V for the main drains; 200 uA charges 30 pF in 150 ns
+* At ss_cold the target is above the supply, and vcas then rests where the
+* feed runs out of headroom, about 0.1 V under vdd.
 xcfeed vcas pbias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
-xcdiode vcas vcas vcas_r vss sg13_lv_nmos w=9.6u l=0.13u ng=4
-xrcas vcas_r vss vss rppd w=4u l=25u
+xcdiode vcas vcas vcas_r vss sg13_lv_nmos w=18u l=0.13u ng=9
+xrcas vcas_r vss vss rppd w=4u l=42u
 xccas vcas vss cap_cmim w=141u l=141u
 xvcas_off vcas bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 

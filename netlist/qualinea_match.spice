@@ -1,7 +1,7 @@
 * qualinea output L-match: shunt coils to vdd and series cap_cmim
 
 .subckt qualinea_match vdd drain_p drain_n rfout_p rfout_n
-.param lmatch=6n cmatch_side=20u
+.param lmatch=4.25n cmatch_side=20u
 
 * shunt coils, series R for Q = 12 at 2.4 GHz
 lsh_p drain_p coil_p {lmatch}
