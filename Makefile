@@ -30,8 +30,8 @@ TT_BENCHES := twotone sparam wakeup shutdown compression noise
 run: setup rtl
 	signoff sim signoff/qualinea.toml $(TT_BENCHES) --corner tt --samples 0
 
-# Sign-off, measurement tests and the open items
-test: setup rtl pytest signoff pending
+# Sign-off, the open items and the measurement tests
+test: setup rtl signoff pending pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -23,6 +23,8 @@ rreturn source_n 0 1g
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
 xload rfout_p rfout_n 0 host_load
 
+.option reltol=1e-5
+
 .control
 noise v(rfout_p, rfout_n) vsource lin 1 2.4g 2.4g
 setplot noise1

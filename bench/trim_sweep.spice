@@ -36,6 +36,8 @@ xprobe_p1 d_p1 g_p1 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
 xprobe_p2 d_p2 g_p2 0 0 sg13_lv_nmos w=256u l=0.13u ng=128
 vstep step_node 0 {step}
 
+.option reltol=1e-5
+
 .control
 set code = 0
 while $code < 8
