@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - Power-down pulled PMOS current-source gates to vss, which turns them fully on. Shutdown current would exceed 5 uA by over 100 times.
      - serious
      - NMOS bias gates go to vss and PMOS gates to vdd. The comparator output is held low. The power-down level of each node is listed in the datasheet.
-     - Row ``shutdown`` at ff_hot (0.31 uA).
+     - Row ``shutdown`` at ff_hot (0.34 uA).
    * - 5
      - An auxiliary gate fed from rfin by its own small capacitor lags the main gate by about 31 degrees, which caps the cancellation near 5.8 dB.
      - moderate
@@ -100,7 +100,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 18
      - The drain swing through the cascode and the L-match, not the main gm3, sets most of the third-order product. At tt the main gm3 accounts for about -76 dBc while the output reads about -62 dBc, so the auxiliary pair moves IMD3 by well under 3 dB.
      - serious
-     - The main drains were raised to about 0.55 V (cascode 800 um) and the auxiliary pair was given its own cascode on the same gate line, with its drain joined to the main drain. The auxiliary pair grew to 256 um and its replica current to 75 uA. The improvement is now 3.7 to 12.4 dB over the three corners with one held code.
+     - The main drains were raised to about 0.55 V (cascode 800 um) and the auxiliary pair was given its own cascode on the same gate line, with its drain joined to the main drain. The auxiliary pair grew to 256 um and its replica current to 75 uA. The improvement is now 3.6 to 13.1 dB over the three corners with one held code, and 11.3 to 16.3 dB over the mismatch samples.
      - ``imd3_improvement`` rows, and the trim sweep.
    * - 19
      - Once the third-order term is cancelled, what is left is not a pure cubic, so IM3 falls by 25 to 27 dB (not 30) for 10 dB less drive at tt and ss_cold. A tighter vntol (1e-9) and abstol gave the same figures, so this is not the numerical floor.

@@ -42,3 +42,8 @@ Leakage in the trim search
 --------------------------
 
 The first trim search picked code 0 while the measured windows were best at code 2. The search's in-deck DFT ran over the closed window, whose duplicated end point leaks the two -14 dBm tones into the 2.55 GHz bin at about the level of the IM3 product. The search now drops the closing point, and a 10 uV line under a 1 V tone reads within 0.1 %.
+
+vb_aux kicked up at wake-up
+---------------------------
+
+At ss_cold the woken circuit settled 0.12 dB away from the copy held at its running point. vb_aux was 27 mV high at 1.5 us and still falling. When vb_main rises during fast charge, the coupling capacitors from the main gates push the auxiliary gates and vb_aux up, and that charge can only leave through the tap selector. At ss_cold the taps sit near 0.47 V, so the NMOS passes see about 0.6 V of gate drive against a cold threshold and are barely on. The selector passes were widened from 1 um to 16 um, the output pass to 32 um and the charge pass on vb_aux to 32 um. The bias filters were also cut from 20 to 5 kohm. A stronger fix (a pass with more gate drive, or a path that returns the kick during charge) is still open.

@@ -28,20 +28,22 @@ xt2b_p trim2_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt2b_n trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tap selector, binary tree of NMOS passes; no current flows, so no drop
-xs00 tap0 trim0_b s01 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs01 tap1 trim0 s01 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs02 tap2 trim0_b s23 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs03 tap3 trim0 s23 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs04 tap4 trim0_b s45 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs05 tap5 trim0 s45 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs06 tap6 trim0_b s67 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs07 tap7 trim0 s67 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs10 s01 trim1_b s03 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs11 s23 trim1 s03 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs12 s45 trim1_b s47 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs13 s67 trim1 s47 vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs20 s03 trim2_b tap_sel vss sg13_lv_nmos w=1u l=0.13u ng=1
-xs21 s47 trim2 tap_sel vss sg13_lv_nmos w=1u l=0.13u ng=1
+* The taps sit near 0.47 V at ss_cold, where a 1.08 V gate leaves the passes
+* barely on. Wide passes keep vb_aux settling within the wake-up budget.
+xs00 tap0 trim0_b s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs01 tap1 trim0 s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs02 tap2 trim0_b s23 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs03 tap3 trim0 s23 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs04 tap4 trim0_b s45 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs05 tap5 trim0 s45 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs06 tap6 trim0_b s67 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs07 tap7 trim0 s67 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs10 s01 trim1_b s03 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs11 s23 trim1 s03 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs12 s45 trim1_b s47 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs13 s67 trim1 s47 vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs20 s03 trim2_b tap_sel vss sg13_lv_nmos w=16u l=0.13u ng=8
+xs21 s47 trim2 tap_sel vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * aux enable, aux_en and bias_on
 xen_nand_p1 aux_on_b aux_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -52,7 +54,7 @@ xen_inv_p aux_on aux_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_inv_n aux_on aux_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * output pass and pull-downs that hold vb_aux at vss when off
-xsel_pass tap_sel aux_on aux_sel vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsel_pass tap_sel aux_on aux_sel vss sg13_lv_nmos w=32u l=0.13u ng=16
 xsel_off aux_sel aux_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xaux_off vb_aux aux_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
