@@ -6,7 +6,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl run test signoff pytest pending trim-sweep crossings clean
+.PHONY: all setup rtl run test signoff pytest pending trim-sweep clean
 all: rtl
 
 # Python packages the measurements import

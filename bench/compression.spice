@@ -8,13 +8,7 @@
 .param tone_amplitude={sqrt(8*100*1e-3*10**(pin/10))/2}
 
 xsupply vdd 0 host_supply
-vref_en iref_en 0 {vdd}
-xreference iref iref_en 0 host_reference
-xtrim trim0 trim1 trim2 0 host_trim code={trim_held}
-vaux_en aux_en 0 {vdd}
-vbias_on bias_on 0 {vdd}
-vcharge charge 0 0
-vcas_on cas_on 0 {vdd}
+xhost iref aux_en trim0 trim1 trim2 bias_on charge cas_on 0 host_running code={trim_held} aux={1}
 
 vtone_p source_p 0 sin(0 {tone_amplitude} 2.4g)
 vtone_n source_n 0 sin(0 {-tone_amplitude} 2.4g)

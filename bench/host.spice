@@ -27,3 +27,14 @@ vtrim0 trim0 vss_chip {vdd*(code-2*floor(code/2))}
 vtrim1 trim1 vss_chip {vdd*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 vss_chip {vdd*floor(code/4)}
 .ends host_trim
+
+* control pins held at their running levels, for the linear benches
+.subckt host_running iref aux_en trim0 trim1 trim2 bias_on charge cas_on vss_chip params: code=3 aux=1
+ven en vss_chip {vdd}
+xreference iref en vss_chip host_reference
+xtrim trim0 trim1 trim2 vss_chip host_trim code={code}
+vaux_en aux_en vss_chip {vdd*aux}
+vbias_on bias_on vss_chip {vdd}
+vcharge charge vss_chip 0
+vcas_on cas_on vss_chip {vdd}
+.ends host_running

@@ -6,13 +6,7 @@
 .param trim_search=0
 
 xsupply vdd 0 host_supply
-vref_en iref_en 0 {vdd}
-xreference iref iref_en 0 host_reference
-xtrim trim0 trim1 trim2 0 host_trim code={trim_held}
-vaux_en aux_en 0 {vdd}
-vbias_on bias_on 0 {vdd}
-vcharge charge 0 0
-vcas_on cas_on 0 {vdd}
+xhost iref aux_en trim0 trim1 trim2 bias_on charge cas_on 0 host_running code={trim_held} aux={1}
 
 * differential source: one EMF across both 50 ohm halves
 vsource source_p source_n dc 0 ac 1

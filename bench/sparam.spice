@@ -10,13 +10,7 @@
 .param port_ohm=100
 
 xsupply vdd 0 host_supply
-vref_en iref_en 0 {vdd}
-xreference iref iref_en 0 host_reference
-xtrim trim0 trim1 trim2 0 host_trim code={trim_held}
-vaux_en aux_en 0 {vdd}
-vbias_on bias_on 0 {vdd}
-vcharge charge 0 0
-vcas_on cas_on 0 {vdd}
+xhost iref aux_en trim0 trim1 trim2 bias_on charge cas_on 0 host_running code={trim_held} aux={1}
 
 * ideal baluns: each pin follows the port voltage by its weight, and the port carries the weighted currents
 vport1 port1 0 dc 0 ac 1 portnum 1 z0={port_ohm}

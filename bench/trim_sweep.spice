@@ -8,13 +8,7 @@
 .param step=10m
 
 xsupply vdd 0 host_supply
-vref_en iref_en 0 {vdd}
-xreference iref iref_en 0 host_reference
-xtrim trim0 trim1 trim2 0 host_trim code={trim}
-vaux_en aux_en 0 {vdd}
-vbias_on bias_on 0 {vdd}
-vcharge charge 0 0
-vcas_on cas_on 0 {vdd}
+xhost iref aux_en trim0 trim1 trim2 bias_on charge cas_on 0 host_running code={trim} aux={1}
 rsource_p rfin_p 0 50
 rsource_n rfin_n 0 50
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea

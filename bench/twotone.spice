@@ -10,12 +10,7 @@
 .param tone_amplitude={sqrt(8*100*1e-3*10**(pin/10))/2}
 
 xsupply vdd 0 host_supply
-xreference iref vdd 0 host_reference
-xtrim trim0 trim1 trim2 0 host_trim code={trim}
-vaux_en aux_en 0 {vdd*aux_level}
-vbias_on bias_on 0 {vdd}
-vcharge charge 0 0
-vcas_on cas_on 0 {vdd}
+xhost iref aux_en trim0 trim1 trim2 bias_on charge cas_on 0 host_running code={trim} aux={aux_level}
 vsearch search 0 {trim_search}
 vheld held 0 {trim_held}
 
@@ -38,51 +33,50 @@ op
 let searching = v(search)
 let held = v(held)
 set held_code = "$&held"
-set best_code = 0
+set best_code = "$&held"
 set best_im3 = 1
-
-* trim search on the worse IM3 product of the same settled window
-if searching > 0.5
-  set code = 0
-  while $code < 8
-    alterparam trim = $code
-    reset
-    tran 5p 70n 50n 5p
-    let vo = v(rfout_p) - v(rfout_n)
-    linearize vo
-    * Drop the closing point, or the tones leak into the IM3 bins.
-    let last = length(vo) - 2
-    let window = vo[0,$&last]
-    let moment = time[0,$&last]
-    let im3_low = 2*sqrt(mean(window*cos(2*pi*2.25e9*moment))^2 + mean(window*sin(2*pi*2.25e9*moment))^2)
-    let im3_high = 2*sqrt(mean(window*cos(2*pi*2.55e9*moment))^2 + mean(window*sin(2*pi*2.55e9*moment))^2)
-    let im3 = max(im3_low, im3_high)
-    echo search code $code im3 $&im3
-    if im3 < $best_im3
-      set best_im3 = "$&im3"
-      set best_code = $code
-    end
-    let next = $code + 1
-    set code = "$&next"
-  end
-else
-  set best_code = "$&held"
+set code = 0
+set last_code = 7
+if searching < 0.5
+  set code = "$&held"
+  set last_code = "$&held"
 end
 
-* windows: aux on, aux off, aux on 10 dB lower
-alterparam trim = $best_code
-alterparam aux_level = 1
-alterparam pin = -25
-reset
-tran 5p 70n 50n 5p
-let supply_power = -v(xsupply.vdd_ideal)*v.xsupply.vsupply#branch
-meas tran supply_average avg supply_power from=50n to=70n
-let pdc_mw = supply_average*1e3
-echo pdc_mw = $&pdc_mw
-let vo = v(rfout_p) - v(rfout_n)
-linearize vo
-wrdata tones_on.txt vo
+* aux-on window at each searched code, or at the held code alone
+* The search keeps the window of the code it picks, so that window is not run twice.
+while $code <= $last_code
+  alterparam trim = $code
+  reset
+  tran 5p 70n 50n 5p
+  let supply_power = -v(xsupply.vdd_ideal)*v.xsupply.vsupply#branch
+  meas tran supply_average avg supply_power from=50n to=70n
+  let pdc_now = supply_average*1e3
+  set pdc_code = "$&pdc_now"
+  let vo = v(rfout_p) - v(rfout_n)
+  linearize vo
+  wrdata tones_code_$code vo
 
+  * Drop the closing point, or the tones leak into the IM3 bins.
+  let last = length(vo) - 2
+  let window = vo[0,$&last]
+  let moment = time[0,$&last]
+  let im3_low = 2*sqrt(mean(window*cos(2*pi*2.25e9*moment))^2 + mean(window*sin(2*pi*2.25e9*moment))^2)
+  let im3_high = 2*sqrt(mean(window*cos(2*pi*2.55e9*moment))^2 + mean(window*sin(2*pi*2.55e9*moment))^2)
+  let im3 = max(im3_low, im3_high)
+  echo search code $code im3 $&im3
+  if im3 < $best_im3
+    set best_im3 = "$&im3"
+    set best_code = $code
+    set best_pdc = $pdc_code
+  end
+  let next = $code + 1
+  set code = "$&next"
+end
+shell cp tones_code_$best_code tones_on.txt
+echo pdc_mw = $best_pdc
+
+* aux off, and aux on at 10 dB lower drive
+alterparam trim = $best_code
 alterparam aux_level = 0
 reset
 tran 5p 70n 50n 5p
