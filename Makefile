@@ -6,8 +6,8 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl run test signoff pytest pending trim-sweep clean
-all: rtl
+.PHONY: all setup rtl layout run test signoff pytest pending trim-sweep clean
+all: rtl layout
 
 # Python packages the measurements import
 setup:
@@ -24,19 +24,25 @@ $(BUILD)/qualinea_seq.vvp: $(SEQUENCER_SOURCES) | $(BUILD)
 $(BUILD):
 	mkdir -p $@
 
-# Typical-corner benches
-TT_BENCHES := twotone sparam wakeup shutdown compression noise
+# Matched core, drawn from the sizes in its netlist
+layout: $(BUILD)/layout/qualinea_core.gds
 
-run: setup rtl
+$(BUILD)/layout/qualinea_core.gds: layout/core.py netlist/qualinea_core.spice
+	$(PYTHON) layout/core.py $@
+
+# Typical-corner benches
+TT_BENCHES := twotone convergence replica_loop sparam wakeup shutdown compression noise
+
+run: setup rtl layout
 	signoff sim signoff/qualinea.toml $(TT_BENCHES) --corner tt --samples 0
 
 # Sign-off, the open items and the measurement tests
-test: setup rtl signoff pending pytest
+test: setup rtl layout signoff pending pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:

@@ -25,7 +25,9 @@ rsource_n source_n rfin_n 50
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
 xload rfout_p rfout_n 0 host_load
 
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear
+* Trapezoidal at a fixed 2.5 ps step reads IM3 within 0.03 dB of 1.25 ps;
+* gear at 5 ps reads noise (Two-tone step convergence in the design notes).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap
 
 .control
 save rfout_p rfout_n v.xsupply.vsupply#branch xsupply.vdd_ideal search held
@@ -33,23 +35,26 @@ op
 let searching = v(search)
 let held = v(held)
 set held_code = "$&held"
-set best_code = "$&held"
-set best_im3 = 1
-set code = 0
-set last_code = 7
-if searching < 0.5
-  set code = "$&held"
-  set last_code = "$&held"
+set search_on = 0
+if searching > 0.5
+  set search_on = 1
 end
 
-* aux-on window at each searched code, or at the held code alone
-* The search keeps the window of the code it picks, so that window is not run twice.
-while $code <= $last_code
+* search from the held code
+* IM3 is convex in the code, so the walk goes up while IM3 falls, turns once
+* at the held code, and stops at the first code that reads worse.
+set code = $held_code
+set direction = 1
+set turned = 0
+set best_code = -1
+set best_im3 = 1
+set walking = 1
+while $walking > 0
   alterparam trim = $code
   reset
-  tran 5p 70n 50n 5p
+  tran 2.5p 50n 30n 2.5p
   let supply_power = -v(xsupply.vdd_ideal)*v.xsupply.vsupply#branch
-  meas tran supply_average avg supply_power from=50n to=70n
+  meas tran supply_average avg supply_power from=30n to=50n
   let pdc_now = supply_average*1e3
   set pdc_code = "$&pdc_now"
   let vo = v(rfout_p) - v(rfout_n)
@@ -64,33 +69,44 @@ while $code <= $last_code
   let im3_high = 2*sqrt(mean(window*cos(2*pi*2.55e9*moment))^2 + mean(window*sin(2*pi*2.55e9*moment))^2)
   let im3 = max(im3_low, im3_high)
   echo search code $code im3 $&im3
-  if im3 < $best_im3
+
+  let better = im3 lt $best_im3
+  if better
     set best_im3 = "$&im3"
     set best_code = $code
     set best_pdc = $pdc_code
   end
-  let next = $code + 1
-  set code = "$&next"
+  let next = $code + $direction
+  let inside = (next ge 0) & (next le 7)
+  if $search_on eq 0
+    set walking = 0
+  else
+    if better & inside
+      set code = "$&next"
+    else
+      let back = $held_code - 1
+      let first_step = ($best_code eq $held_code) & ($turned eq 0) & (back ge 0)
+      if first_step
+        set direction = -1
+        set turned = 1
+        set code = "$&back"
+      else
+        set walking = 0
+      end
+    end
+  end
 end
 shell cp tones_code_$best_code tones_on.txt
 echo pdc_mw = $best_pdc
 
-* aux off, and aux on at 10 dB lower drive
+* aux off at the chosen code
 alterparam trim = $best_code
 alterparam aux_level = 0
 reset
-tran 5p 70n 50n 5p
+tran 2.5p 50n 30n 2.5p
 let vo = v(rfout_p) - v(rfout_n)
 linearize vo
 wrdata tones_off.txt vo
-
-alterparam aux_level = 1
-alterparam pin = -35
-reset
-tran 5p 70n 50n 5p
-let vo = v(rfout_p) - v(rfout_n)
-linearize vo
-wrdata tones_low.txt vo
 
 * a searched code must equal the code held at the other corners
 let trim_offset = abs($best_code - $held_code)

@@ -15,7 +15,10 @@ TONE_HIGH_HZ = 2.45e9
 IM3_LOW_HZ = 2 * TONE_LOW_HZ - TONE_HIGH_HZ
 IM3_HIGH_HZ = 2 * TONE_HIGH_HZ - TONE_LOW_HZ
 
-FILES = {"on": "tones_on.txt", "off": "tones_off.txt", "low": "tones_low.txt"}
+FILES = {
+    "twotone": {"on": "tones_on.txt", "off": "tones_off.txt"},
+    "convergence": {"on": "tones_on.txt", "half": "tones_half.txt", "low": "tones_low.txt"},
+}
 
 
 class MeasureError(Exception):
@@ -133,21 +136,21 @@ def oip3(powers):
     return powers["fund"] + (powers["fund"] - powers["im3"]) / 2
 
 
-def figures(on, off, low, pin_dbm, pin_low_dbm, load_ohm, window_s=WINDOW_S):
-    """Figures and extras from the three windows, in print order."""
-    if not pin_low_dbm < pin_dbm:
-        raise MeasureError("the low input power must be below the main one")
+def check_finite(results):
+    for name, value in results.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    return results
 
+
+def twotone_figures(on, off, pin_dbm, load_ohm, window_s=WINDOW_S):
+    """Gain, OIP3 and IMD3 improvement from the aux-on and aux-off windows, in print order."""
     on = tone_powers(on, load_ohm, window_s)
     off = tone_powers(off, load_ohm, window_s)
-    low = tone_powers(low, load_ohm, window_s)
-    slope = on["im3"] - low["im3"]
-
-    results = {
+    return check_finite({
         "gain_db": on["fund"] - pin_dbm,
         "oip3_dbm": oip3(on),
         "imd3_improvement_db": off["im3"] - on["im3"],
-        "im3_slope_db": slope,
         "fund_on_dbm": on["fund"],
         "im3_on_dbm": on["im3"],
         "im3_on_lower_dbm": on["im3_lower"],
@@ -155,22 +158,37 @@ def figures(on, off, low, pin_dbm, pin_low_dbm, load_ohm, window_s=WINDOW_S):
         "fund_off_dbm": off["fund"],
         "im3_off_dbm": off["im3"],
         "oip3_off_dbm": oip3(off),
-        "fund_low_dbm": low["fund"],
-        "im3_low_dbm": low["im3"],
-        "gain_low_db": low["fund"] - pin_low_dbm,
+    })
+
+
+def convergence_figures(on, half, low, pin_dbm, pin_low_dbm, load_ohm, window_s=WINDOW_S):
+    """Step convergence and the fall of IM3 for less drive, from three aux-on windows."""
+    if not pin_low_dbm < pin_dbm:
+        raise MeasureError("the low input power must be below the main one")
+
+    on = tone_powers(on, load_ohm, window_s)
+    half = tone_powers(half, load_ohm, window_s)
+    low = tone_powers(low, load_ohm, window_s)
+    slope = on["im3"] - low["im3"]
+    return check_finite({
+        "im3_convergence_db": abs(on["im3"] - half["im3"]),
+        "im3_slope_db": slope,
         "im3_order": slope / (pin_dbm - pin_low_dbm),
-    }
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
-    return results
+        "im3_on_dbm": on["im3"],
+        "im3_half_dbm": half["im3"],
+        "im3_low_dbm": low["im3"],
+        "fund_on_dbm": on["fund"],
+        "fund_half_dbm": half["fund"],
+        "gain_low_db": low["fund"] - pin_low_dbm,
+    })
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Two-tone gain, OIP3 and IM3 figures.")
+    parser.add_argument("mode", choices=sorted(FILES), help="which bench wrote the windows")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--pin-dbm", type=float, required=True, help="available input power a tone")
-    parser.add_argument("--pin-low-dbm", type=float, required=True, help="same for tones_low.txt")
+    parser.add_argument("--pin-low-dbm", type=float, help="same for tones_low.txt (convergence)")
     parser.add_argument("--load-ohm", type=float, required=True, help="differential load")
     arguments = parser.parse_args(argv)
 
@@ -180,11 +198,16 @@ def main(argv=None):
             raise MeasureError("no folder: give --dir or set SIGNOFF_DIR")
         if not arguments.load_ohm > 0:
             raise MeasureError("--load-ohm must be positive")
-        windows = {key: read_window(Path(folder) / name) for key, name in FILES.items()}
-        results = figures(
-            windows["on"], windows["off"], windows["low"],
-            arguments.pin_dbm, arguments.pin_low_dbm, arguments.load_ohm,
-        )
+        windows = {key: read_window(Path(folder) / name) for key, name in FILES[arguments.mode].items()}
+        if arguments.mode == "twotone":
+            results = twotone_figures(windows["on"], windows["off"], arguments.pin_dbm, arguments.load_ohm)
+        else:
+            if arguments.pin_low_dbm is None:
+                raise MeasureError("convergence needs --pin-low-dbm")
+            results = convergence_figures(
+                windows["on"], windows["half"], windows["low"],
+                arguments.pin_dbm, arguments.pin_low_dbm, arguments.load_ohm,
+            )
     except MeasureError as error:
         print(f"tones.py: error: {error}", file=sys.stderr)
         return 1

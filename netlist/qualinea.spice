@@ -11,11 +11,11 @@
 .subckt qualinea vdd vss rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled
 
 xbias vdd vss iref bias_on cas_on vb_raw vb_main vcas cas pbias nbias icmp qualinea_bias
-xauxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep aux_sel vb_aux qualinea_auxbias
+xauxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xcharge vdd vss charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd vss vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux vss qualinea_input
-xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep vss qualinea_core
+xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb vss qualinea_core
 xmatch vdd drain_p drain_n rfout_p rfout_n qualinea_match
 
 * wire-load estimates, 0.1 fF/um of routed length
@@ -27,6 +27,7 @@ cw_drain_p drain_p vss 60f
 cw_drain_n drain_n vss 60f
 cw_cas cas vss 30f
 cw_rep rep vss 20f
+cw_rep_fb rep_fb vss 10f
 cw_vb_main vb_main vss 30f
 cw_vb_aux vb_aux vss 20f
 cw_vb_raw vb_raw vss 20f

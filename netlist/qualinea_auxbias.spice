@@ -1,23 +1,27 @@
-* qualinea auxiliary gate bias: replica current, trim ladder, tap selector and aux_en gating
+* qualinea auxiliary gate bias: replica loop, trim ladder, tap selector and aux_en gating
 
-.subckt qualinea_auxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep aux_sel vb_aux
+.subckt qualinea_auxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux
 
-* replica current, 75 uA puts the replica near 2.6 times the auxiliary density
-xrep_feed rep pbias vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
+* replica loop
+* The replica in the core closes the loop from rep to rep_fb through its
+* cascode. The level shift lets rep_fb sit 0.3 V above the replica gate, which
+* keeps the replica cascode saturated with mid_r near the auxiliary drains.
+xrep_feed rep_fb pbias vdd vdd sg13_lv_pmos w=120u l=1u ng=24
+xrshift rep_fb rep vss rppd w=0.5u l=46u
+xcrep rep vss cap_cmim w=57u l=57u
 
-* ladder source into the replica node and matching sink at the bottom, 12.5 uA each
-xlad_feed rep pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+* ladder sink, 14 uA
 xlad_sink tap0 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
-* ladder, 55 mV to the top tap then 5.5 mV a code
-xr7 rep tap7 vss rppd w=2u l=33.9u
-xr6 tap7 tap6 vss rppd w=2u l=3u
-xr5 tap6 tap5 vss rppd w=2u l=3u
-xr4 tap5 tap4 vss rppd w=2u l=3u
-xr3 tap4 tap3 vss rppd w=2u l=3u
-xr2 tap3 tap2 vss rppd w=2u l=3u
-xr1 tap2 tap1 vss rppd w=2u l=3u
-xr0 tap1 tap0 vss rppd w=2u l=3u
+* ladder, 11 mV to the top tap then 3.8 mV a code at tt
+xr7 rep tap7 vss rppd w=2u l=7u
+xr6 tap7 tap6 vss rppd w=2u l=1.85u
+xr5 tap6 tap5 vss rppd w=2u l=1.85u
+xr4 tap5 tap4 vss rppd w=2u l=1.85u
+xr3 tap4 tap3 vss rppd w=2u l=1.85u
+xr2 tap3 tap2 vss rppd w=2u l=1.85u
+xr1 tap2 tap1 vss rppd w=2u l=1.85u
+xr0 tap1 tap0 vss rppd w=2u l=1.85u
 
 * trim inverses
 xt0b_p trim0_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -28,8 +32,6 @@ xt2b_p trim2_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt2b_n trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * tap selector, binary tree of NMOS passes; no current flows, so no drop
-* The taps sit near 0.47 V at ss_cold, where a 1.08 V gate leaves the passes
-* barely on. Wide passes keep vb_aux settling within the wake-up budget.
 xs00 tap0 trim0_b s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
 xs01 tap1 trim0 s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
 xs02 tap2 trim0_b s23 vss sg13_lv_nmos w=16u l=0.13u ng=8

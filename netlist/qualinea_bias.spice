@@ -9,34 +9,37 @@ xcas_off_p cas_off cas_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xcas_off_n cas_off cas_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * reference diode, stays on the pin in every state
-xref iref iref vss vss sg13_lv_nmos w=8u l=1u ng=4
+xref iref iref vss vss sg13_lv_nmos w=32u l=4u ng=8
 
-* 50 uA into the PMOS diode while bias_on is high
-xref_copy pbias iref ref_sw vss sg13_lv_nmos w=8u l=1u ng=4
-xref_en ref_sw bias_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xpdiode pbias pbias vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
+* 50 uA copy into the PMOS diode while bias_on is high
+* The enable sits on the drain side, because a source-side switch degenerates
+* the copy by up to 10 % at ss_cold.
+xref_copy ref_sw iref vss vss sg13_lv_nmos w=32u l=4u ng=8
+xref_en pbias bias_on ref_sw vss sg13_lv_nmos w=16u l=0.13u ng=8
+xpdiode pbias pbias vdd vdd sg13_lv_pmos w=100u l=1u ng=20
 xpbias_off pbias bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * NMOS bias bus for the ladder sink, 25 uA
-xnfeed nbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2
+xnfeed nbias pbias vdd vdd sg13_lv_pmos w=50u l=1u ng=10
 xndiode nbias nbias vss vss sg13_lv_nmos w=16u l=1u ng=4
 xnbias_off nbias bias_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* main mirror diode under its cascode, 175 uA so the 50-finger pair runs 8.75 mA
-xmfeed vb_raw pbias vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14
+* main mirror diode under its cascode, 163 uA for a 60-finger pair at 9.8 mA
+xmfeed vb_raw pbias vdd vdd sg13_lv_pmos w=310u l=1u ng=62
 xmcas vb_raw vcas mdiode_d vss sg13_lv_nmos w=16u l=0.13u ng=8
 xmdiode mdiode_d vb_raw vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xraw_off vb_raw bias_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* vb_main filter, 5 kohm and 10 pF, settled within the first microsecond
+* vb_main filter, 5 kohm and 10 pF
 xrfilt vb_raw vb_main vss rppd w=0.5u l=9.5u
 xcfilt vb_main vss cap_cmim w=81u l=81u
 xmain_off vb_main bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* vcas, cascode Vgs plus 0.55 V for the main drains; 200 uA charges 30 pF in 150 ns
-* At ss_cold the target is above the supply, and vcas then rests where the
-* feed runs out of headroom, about 0.1 V under vdd.
-xcfeed vcas pbias vdd vdd sg13_lv_pmos w=80u l=0.5u ng=16
+* vcas, cascode Vgs plus 0.55 V, which puts the main drains near 0.49 V at tt
+* The feed is in triode at tt and at every 1.08 V corner, where the target
+* lies above what the feed can reach. A lower target saturates it at tt but
+* costs up to 2 dB of IMD3 improvement, so the drains are kept high.
+xcfeed vcas pbias vdd vdd sg13_lv_pmos w=400u l=1u ng=80
 xcdiode vcas vcas vcas_r vss sg13_lv_nmos w=18u l=0.13u ng=9
 xrcas vcas_r vss vss rppd w=4u l=42u
 xccas vcas vss cap_cmim w=141u l=141u
@@ -48,6 +51,6 @@ xcas_pass_n vcas cas_on cas vss sg13_lv_nmos w=4u l=0.13u ng=2
 xcas_pull cas cas_off vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 
 * comparator tail, 12.5 uA
-xcmp_feed icmp pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1
+xcmp_feed icmp pbias vdd vdd sg13_lv_pmos w=25u l=1u ng=5
 
 .ends qualinea_bias

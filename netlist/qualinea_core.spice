@@ -1,27 +1,27 @@
-* qualinea matched core: DMGTR transconductor, cascode and auxiliary replica
+* qualinea matched core: DMGTR transconductor, cascodes and auxiliary replica
 
-.subckt qualinea_core drain_p drain_n gate_p gate_n aux_p aux_n cas rep vss
+.subckt qualinea_core drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb vss
 
-* main pair, 85 uA/um puts gm3 below zero at every corner
-xmain_p mid_p gate_p vss vss sg13_lv_nmos w=100u l=0.13u ng=50
-xmain_n mid_n gate_n vss vss sg13_lv_nmos w=100u l=0.13u ng=50
+* main pair, 82 uA/um at tt, where gm3 is negative at every corner
+xmain_p mid_p gate_p vss vss sg13_lv_nmos w=120u l=0.13u ng=60
+xmain_n mid_n gate_n vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 
-* auxiliary pair, about 1 uA/um, below the gm3 peak near 3 uA/um
+* auxiliary pair, 0.9 uA/um at the held code, in weak inversion
 xaux_p auxmid_p aux_p vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 xaux_n auxmid_n aux_n vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 
-* cascode pair, eight times the main width so the main drains sit near 0.55 V
+* main cascodes, wide so that vcas fits under the supply at ss_cold
 xcas_p drain_p cas mid_p vss sg13_lv_nmos w=800u l=0.13u ng=400
 xcas_n drain_n cas mid_n vss sg13_lv_nmos w=800u l=0.13u ng=400
 
-* The auxiliary pair gets its own cascode on the same gate line. On the main
-* cascode source its drain current lost most of its third-order term.
+* The auxiliary pair has its own cascode on the same gate line. With the
+* auxiliary drain on the main cascode source the cancellation disappears.
 xauxcas_p drain_p cas auxmid_p vss sg13_lv_nmos w=32u l=0.13u ng=16
 xauxcas_n drain_n cas auxmid_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 
-* replica of the auxiliary pair, same fingers, diode-connected around its cascode
+* replica, same finger as the auxiliary pair, 1.5 uA/um at tt
 xrep mid_r rep vss vss sg13_lv_nmos w=32u l=0.13u ng=16
-* replica cascode at the auxiliary cascode density so mid_r sits near auxmid_p
-xrep_cas rep cas mid_r vss sg13_lv_nmos w=10u l=0.13u ng=5
+* replica cascode near the auxiliary cascode density, so mid_r follows auxmid_p
+xrep_cas rep_fb cas mid_r vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends qualinea_core

@@ -50,16 +50,19 @@ def write_wrdata(path, samples, closed=True, header=False, start=50e-9):
             stream.write(f" {start + index * STEP_S:.8e}  {value:.8e} \n")
 
 
-def write_case(folder, on_gain3=-40.0, off_gain3=-80.0):
+def write_case(folder, on_gain3=-40.0, off_gain3=-80.0, half_gain3=None):
     folder.mkdir(exist_ok=True)
     write_wrdata(folder / "tones_on.txt", cubic(amplitude_for(-25), 4, on_gain3))
     write_wrdata(folder / "tones_off.txt", cubic(amplitude_for(-25), 4, off_gain3))
+    write_wrdata(folder / "tones_half.txt", cubic(amplitude_for(-25), 4, half_gain3 or on_gain3))
     write_wrdata(folder / "tones_low.txt", cubic(amplitude_for(-35), 4, on_gain3))
     return folder
 
 
-def run(folder=None, env=None):
-    command = [sys.executable, str(SCRIPT), "--pin-dbm", "-25", "--pin-low-dbm", "-35", "--load-ohm", "100"]
+def run(folder=None, env=None, mode="twotone"):
+    command = [sys.executable, str(SCRIPT), mode, "--pin-dbm", "-25", "--load-ohm", "100"]
+    if mode == "convergence":
+        command += ["--pin-low-dbm", "-35"]
     if folder is not None:
         command += ["--dir", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
@@ -82,36 +85,55 @@ def expected(gain1, gain3, pin_dbm):
 def test_cubic_figures():
     on = cubic(amplitude_for(-25), 4, -40)
     off = cubic(amplitude_for(-25), 4, -80)
-    low = cubic(amplitude_for(-35), 4, -40)
-    result = tones.figures(on, off, low, -25, -35, LOAD_OHM)
+    result = tones.twotone_figures(on, off, -25, LOAD_OHM)
 
     want_on = expected(4, -40, -25)
     want_off = expected(4, -80, -25)
-    want_low = expected(4, -40, -35)
     assert result["gain_db"] == pytest.approx(want_on["gain"], abs=0.01)
     assert result["oip3_dbm"] == pytest.approx(want_on["oip3"], abs=0.01)
-    assert result["im3_slope_db"] == pytest.approx(30.0, abs=0.01)
-    assert result["im3_slope_db"] == pytest.approx(want_on["im3"] - want_low["im3"], abs=0.01)
-    assert result["im3_order"] == pytest.approx(3.0, abs=0.001)
     assert result["imd3_improvement_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
     assert result["oip3_off_dbm"] == pytest.approx(want_off["oip3"], abs=0.01)
+
+
+def test_cubic_slope():
+    on = cubic(amplitude_for(-25), 4, -40)
+    low = cubic(amplitude_for(-35), 4, -40)
+    result = tones.convergence_figures(on, on, low, -25, -35, LOAD_OHM)
+    assert result["im3_slope_db"] == pytest.approx(30.0, abs=0.01)
+    assert result["im3_slope_db"] == pytest.approx(expected(4, -40, -25)["im3"] - expected(4, -40, -35)["im3"], abs=0.01)
+    assert result["im3_order"] == pytest.approx(3.0, abs=0.001)
+    assert result["im3_convergence_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("step, half", [(1.0e-3, 1.2e-3), (1.2e-3, 1.0e-3)])
+def test_half_step_difference_in_both_orders(step, half):
+    result = tones.convergence_figures(
+        lines(0.1, step, 0.2 * step), lines(0.1, half, 0.2 * half), lines(0.03, 1e-5, 1e-5), -25, -35, LOAD_OHM,
+    )
+    assert result["im3_convergence_db"] == pytest.approx(20 * math.log10(1.2), abs=1e-6)
+    assert result["im3_on_dbm"] == pytest.approx(dbm(step), abs=1e-6)
+    assert result["im3_half_dbm"] == pytest.approx(dbm(half), abs=1e-6)
+
+
+def test_half_step_reads_the_larger_product():
+    # the upper product is the larger one in the half-step window only
+    result = tones.convergence_figures(
+        lines(0.1, 1.0e-3, 0.5e-3), lines(0.1, 0.5e-3, 2.0e-3), lines(0.03, 1e-5, 1e-5), -25, -35, LOAD_OHM,
+    )
+    assert result["im3_convergence_db"] == pytest.approx(20 * math.log10(2), abs=1e-6)
 
 
 def test_oip3_matches_ideal_intercept_at_small_signal():
     gain1, gain3 = 4.0, -40.0
     on = cubic(amplitude_for(-60), gain1, gain3)
-    low = cubic(amplitude_for(-70), gain1, gain3)
-    result = tones.figures(on, on, low, -60, -70, LOAD_OHM)
+    result = tones.twotone_figures(on, on, -60, LOAD_OHM)
     intercept = gain1 * math.sqrt(4 / 3 * abs(gain1 / gain3))
     assert result["oip3_dbm"] == pytest.approx(dbm(intercept), abs=0.01)
     assert result["gain_db"] == pytest.approx(20 * math.log10(gain1), abs=0.01)
 
 
 def test_expansive_cubic_raises_fundamental():
-    result = tones.figures(
-        cubic(amplitude_for(-25), 4, 40), cubic(amplitude_for(-25), 4, 40),
-        cubic(amplitude_for(-35), 4, 40), -25, -35, LOAD_OHM,
-    )
+    result = tones.twotone_figures(cubic(amplitude_for(-25), 4, 40), cubic(amplitude_for(-25), 4, 40), -25, LOAD_OHM)
     assert result["gain_db"] == pytest.approx(expected(4, 40, -25)["gain"], abs=0.01)
     assert result["gain_db"] > 20 * math.log10(4) + 0.1
 
@@ -184,8 +206,12 @@ def test_ngspice_written_case():
     want_on = expected(4, -40, -25)
     assert figures["gain_db"] == pytest.approx(want_on["gain"], abs=0.01)
     assert figures["oip3_dbm"] == pytest.approx(want_on["oip3"], abs=0.01)
-    assert figures["im3_slope_db"] == pytest.approx(30.0, abs=0.01)
     assert figures["imd3_improvement_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
+
+    result, figures = run(CASES / "cubic", mode="convergence")
+    assert result.returncode == 0, result.stderr
+    assert figures["im3_slope_db"] == pytest.approx(30.0, abs=0.01)
+    assert figures["im3_convergence_db"] < 0.01
 
 
 # failures
@@ -235,11 +261,14 @@ def drop_column(path):
     "damage",
     [Path.unlink, truncate, garble, put_nan, shorten, lengthen, unevenly_step, drop_column],
 )
-@pytest.mark.parametrize("name", ["tones_on.txt", "tones_low.txt"])
-def test_damaged_file_fails_without_figures(tmp_path, damage, name):
+@pytest.mark.parametrize(
+    "mode, name",
+    [("twotone", "tones_on.txt"), ("twotone", "tones_off.txt"), ("convergence", "tones_half.txt"), ("convergence", "tones_low.txt")],
+)
+def test_damaged_file_fails_without_figures(tmp_path, damage, mode, name):
     write_case(tmp_path)
     damage(tmp_path / name)
-    result, figures = run(tmp_path)
+    result, figures = run(tmp_path, mode=mode)
     assert result.returncode != 0
     assert figures == {}
     assert name in result.stderr
@@ -251,3 +280,20 @@ def test_no_folder_fails():
     assert result.returncode != 0
     assert figures == {}
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_convergence_needs_the_low_drive():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "convergence", "--pin-dbm", "-25", "--load-ohm", "100", "--dir", str(CASES / "cubic")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0
+    assert "pin-low-dbm" in result.stderr
+
+
+def test_unknown_mode_fails():
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), "threetone", "--pin-dbm", "-25", "--load-ohm", "100", "--dir", str(CASES / "cubic")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode != 0

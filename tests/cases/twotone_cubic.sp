@@ -17,6 +17,11 @@ tran 20p 30n 10n 1p
 linearize v(outp) v(outn)
 wrdata cubic/tones_on.txt v(outp,outn)
 
+reset
+tran 10p 30n 10n 1p
+linearize v(outp) v(outn)
+wrdata cubic/tones_half.txt v(outp,outn)
+
 alterparam gain3 = -80
 reset
 tran 20p 30n 10n 1p

@@ -1,12 +1,17 @@
 # Measurement test cases
 
-These files were written by ngspice 45 and are read by the measurement tests as real simulator output. Every one of them is made again by running its deck from this folder.
+The simulator cases were written by ngspice 45 and are read by the measurement tests as real simulator output. Every one of them is made again by running its deck from this folder. The centroid placements are small text files written for the centroid test.
 
 | files | made by | read by |
 | --- | --- | --- |
 | `rc_twoport.s2p` | `ngspice -b rc_twoport.sp` | `tests/test_stability.py` |
-| `cubic/tones_on.txt`, `cubic/tones_off.txt`, `cubic/tones_low.txt` | `ngspice -b twotone_cubic.sp` | `tests/test_tones.py` |
+| `cubic/tones_on.txt`, `cubic/tones_off.txt`, `cubic/tones_half.txt`, `cubic/tones_low.txt` | `ngspice -b twotone_cubic.sp` | `tests/test_tones.py` |
+| `search_dft.sp` | run by the test itself | `tests/test_search_dft.py` |
+| `search_walk.sp` | run by the test itself | `tests/test_search_walk.py` |
+| `centroid_good.txt`, `centroid_wrong_order.txt`, `centroid_unmirrored.txt`, `centroid_garbled.txt`, `centroid_garbled_layout.dat` | written as test inputs | `tests/test_centroid.py` |
 
 The RC two-port is a 50 ohm series resistor into a 200 ohm resistor and a 1 pF capacitor in shunt, swept from 0.1 to 10 GHz in 100 linear points. Note that `wrs2p` writes nothing unless a vector named `Rbase` exists, so the deck sets it with `let`. Its K is 1.5 at every frequency (1 + 2 x 50 / 200).
 
-The cubic case passes two -25 dBm tones (2.35 and 2.45 GHz, 100 ohm) through y = 4 x - 40 x^3 and writes one 20 ns window per file, closed at both ends. The aux-off file uses -80 for the cubic term, and the low file drops the tones to -35 dBm. The `cubic` folder must exist before the deck is run, because `wrdata` does not create it.
+The cubic case passes two -25 dBm tones (2.35 and 2.45 GHz, 100 ohm) through y = 4 x - 40 x^3 and writes one 20 ns window per file, closed at both ends. The aux-off file uses -80 for the cubic term, the half file repeats the aux-on window at half the step, and the low file drops the tones to -35 dBm. The `cubic` folder must exist before the deck is run, because `wrdata` does not create it.
+
+The walk case holds the trim search lines of the two-tone deck between its markers, around a circuit whose IM3 lines follow a made-up convex curve of the code. The test sets the held code and the curve's least code and checks the code that the walk picks.
