@@ -6,8 +6,8 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout run test signoff pytest pending trim-sweep clean
-all: rtl layout
+.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean
+all: rtl layout extract
 
 # Python packages the measurements import
 setup:
@@ -30,19 +30,26 @@ layout: $(BUILD)/layout/qualinea_core.gds
 $(BUILD)/layout/qualinea_core.gds: layout/core.py netlist/qualinea_core.spice
 	$(PYTHON) layout/core.py $@
 
+# Magic's extraction of the core, with its parallel fingers merged
+extract: $(BUILD)/extracted/qualinea_core_merged.spice
+
+$(BUILD)/extracted/qualinea_core_merged.spice: $(BUILD)/layout/qualinea_core.gds layout/merge_fingers.py
+	signoff extract signoff/qualinea_core.toml qualinea_core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/qualinea_core.spice $@
+
 # Typical-corner benches
 TT_BENCHES := twotone convergence replica_loop sparam wakeup shutdown compression noise
 
-run: setup rtl layout
+run: setup rtl layout extract
 	signoff sim signoff/qualinea.toml $(TT_BENCHES) --corner tt --samples 0
 
 # Sign-off, the open items and the measurement tests
-test: setup rtl layout signoff pending pytest
+test: setup rtl layout extract signoff pending pytest
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -50,8 +57,56 @@ pending:
 	@cat signoff/pending
 
 # Eight trim codes at tt, outside CI
-trim-sweep: setup rtl
+trim-sweep: setup rtl extract
 	signoff sim signoff/qualinea.toml trim_sweep --corner tt
 
 clean:
 	rm -rf $(BUILD)
+
+# Outside CI
+# Each target below runs for minutes to hours, and the design notes cite the
+# results that they write.
+
+# Operating point and saturation margins at the corners and crossings
+OP_SIM := signoff sim signoff/qualinea.toml op --schematic -j 1
+OP_RUNS := tt ss_cold ff_hot ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c
+
+op: setup
+	$(OP_SIM) --corner tt --out $(BUILD)/op/tt
+	$(OP_SIM) --corner ss_cold --out $(BUILD)/op/ss_cold
+	$(OP_SIM) --corner ff_hot --out $(BUILD)/op/ff_hot
+	$(OP_SIM) --corner ss_cold --at vdd=1.08 --at temp=85 --out $(BUILD)/op/ss_1v08_85c
+	$(OP_SIM) --corner ff_hot --at vdd=1.32 --at temp=-40 --out $(BUILD)/op/ff_1v32_m40c
+	$(OP_SIM) --corner ff_hot --at vdd=1.08 --at temp=85 --out $(BUILD)/op/ff_1v08_85c
+	$(OP_SIM) --corner ss_cold --at vdd=1.32 --at temp=-40 --out $(BUILD)/op/ss_1v32_m40c
+	$(PYTHON) measure/op_table.py --out doc/operating_point.rst $(foreach run,$(OP_RUNS),$(run)=$(BUILD)/op/$(run))
+
+# Shortest benches at the supply and temperature crossings and against worst and
+# best passives. Run with make -j 2, one condition a core. A missed row makes
+# signoff sim exit non-zero, so every condition goes on and the table marks the
+# miss, while crossings_table.py fails on a run that signoff could not measure.
+CROSSINGS_SIM := signoff sim --samples 0 -j 1
+CROSSINGS_BENCHES := twotone sparam shutdown wakeup
+CROSSINGS_RUNS := ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c tt_wcs tt_bcs
+crossings_ss_1v08_85c := signoff/qualinea.toml --corner ss_cold --at vdd=1.08 --at temp=85
+crossings_ff_1v32_m40c := signoff/qualinea.toml --corner ff_hot --at vdd=1.32 --at temp=-40
+crossings_ff_1v08_85c := signoff/qualinea.toml --corner ff_hot --at vdd=1.08 --at temp=85
+crossings_ss_1v32_m40c := signoff/qualinea.toml --corner ss_cold --at vdd=1.32 --at temp=-40
+crossings_tt_wcs := bench/passives.toml --corner tt_wcs --at vdd=1.2 --at temp=27
+crossings_tt_bcs := bench/passives.toml --corner tt_bcs --at vdd=1.2 --at temp=27
+
+crossings: $(addprefix crossings-,$(CROSSINGS_RUNS))
+	$(PYTHON) measure/crossings_table.py --config signoff/qualinea.toml --out doc/crossings.rst $(foreach run,$(CROSSINGS_RUNS),$(run)=$(BUILD)/crossings/$(run))
+
+$(addprefix crossings-,$(CROSSINGS_RUNS)): crossings-%: setup rtl extract
+	-$(CROSSINGS_SIM) $(crossings_$*) $(CROSSINGS_BENCHES) --out $(BUILD)/crossings/$*
+
+# Code that an unheld search picks at each corner and crossing
+TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 3
+
+trim-track: setup rtl extract
+	$(TRACK_SIM) --corner tt,ss_cold,ff_hot --out $(BUILD)/trim_track
+
+# Two-tone IM3 against integration method and step, at tt
+step-study: setup rtl extract
+	signoff sim signoff/qualinea.toml step_study --corner tt --out $(BUILD)/step_study -j 1

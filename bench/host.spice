@@ -1,7 +1,7 @@
 * qualinea host: supply, reference current, ideal baluns and held trim code
 
 * trim code chosen at tt and 27 C for the nominal die, held at every other corner
-.param trim_held=3
+.param trim_held=4
 
 * supply through the package, 1 nH and 0.5 ohm
 .subckt host_supply vdd_chip vss_chip

@@ -21,8 +21,6 @@ xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep_gate rep_fb 0 qualinea_c
 ldrain_p vdd drain_p 4.25n
 ldrain_n vdd drain_n 4.25n
 ccomparator icmp 0 0.1p
-cw_rep rep 0 20f
-cw_rep_fb rep_fb 0 10f
 
 * Middlebrook injection in series with the replica gate. The gate side is
 * a few tens of fF, the ladder side carries xcrep, so the break loads nothing.

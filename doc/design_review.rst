@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations of this release found in the plan itself.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,32 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - The main drains were raised to about 0.55 V (cascode 800 um) and the auxiliary pair was given its own cascode on the same gate line, with its drain joined to the main drain. The auxiliary pair grew to 256 um and its replica current to 75 uA. The improvement is now 3.6 to 13.1 dB over the three corners with one held code, and 11.3 to 16.3 dB over the mismatch samples.
      - ``imd3_improvement`` rows, and the trim sweep.
    * - 19
-     - Once the third-order term is cancelled, what is left is not a pure cubic, so IM3 falls by 25 to 27 dB (not 30) for 10 dB less drive at tt and ss_cold. A tighter vntol (1e-9) and abstol gave the same figures, so this is not the numerical floor.
+     - With the third-order term cancelled, IM3 fell by 25 to 27 dB (not 30) for 10 dB less drive at tt and ss_cold. A tighter vntol and abstol gave the same figures, which was read as proof that the products lay above the numerical floor. That reading was wrong: the error came from the 5 ps time step (row 20), which those tolerances do not bound.
      - minor
-     - None in the circuit. The ``im3_slope`` row is listed as unmet.
-     - Row ``im3_slope``.
+     - The slope is now taken on a converged bench in its own deck. Near the null the residual mixes third and fifth order, so the slope may leave 28 to 32 dB for physical reasons. Its attempts are recorded in the open items.
+     - Row ``im3_slope`` on the convergence bench, with ``im3_convergence`` beside it.
+   * - 20
+     - The two-tone transient was not converged at 5 ps with gear. IM3 at tt read 2.47, 2.69, 1.43 and 2.05e-5 V for codes 0 to 3, against 3.83, 3.42, 2.95 and 2.45e-5 V at 2.5 ps, so the search picked code 2 on noise.
+     - serious
+     - Trapezoidal integration at a fixed 2.5 ps step, chosen by a study of method and step (Two-tone step convergence in the design notes). The settling before the window was cut from 50 to 30 ns after a run showed the same IM3 within 0.01 dB.
+     - Row ``im3_convergence`` (half step, at most 0.5 dB) at tt, ss_cold and ff_hot; ``make step-study``.
+   * - 21
+     - Converged, the held code 2 gave -1.9 dB of IMD3 improvement at ss_cold, and unheld searches wanted the top code at tt and ss_cold and code 4 at ff_hot. The replica sat a fixed 83 mV above vb_aux with its cascode in triode.
+     - serious
+     - Replica in a loop that keeps its cascode saturated, at 1.5 uA/um, with an 11 to 38 mV ladder, so that the auxiliary density moves little with temperature. The ladder is centred so that the tt search picks code 4.
+     - Rows ``imd3_improvement`` at every corner, the crossing rows and the mismatch rows at ss_cold and ff_hot, all with the held code; ``make trim-track`` records the code that an unheld search picks.
+   * - 22
+     - Gain missed at the hot, low-supply crossings: 9.10 dB at ss 1.08 V 85 C and 9.99 dB at ff 1.08 V 85 C, independent of trim.
+     - serious
+     - The main current no longer sags at 1.08 V (iref copy switched on its drain side, longer reference pair, wider PMOS mirror), and the main pair is 120 um at 82 uA/um, which gives more gm per milliamp. No temperature law was added, so no self-biased block was needed.
+     - Crossing rows ``gain_low_supply_hot`` and ``gain_high_supply_cold`` at ss_cold and ff_hot.
+   * - 23
+     - Devices meant to be saturated were not: the vcas feed and the replica cascode in triode, the comparator input 15 mV from triode at ss_cold, the tap selector barely on at ss_cold.
+     - moderate
+     - The replica cascode now sits in its own loop (row 21). The vcas feed stays in triode at tt and at 1.08 V, because lowering vcas to saturate it costs up to 2 dB of IMD3 improvement. Each remaining margin under 50 mV is listed in the open items.
+     - ``make op`` (Operating point in the design notes).
+   * - 24
+     - ready rose about 2 dB before the output settled: with the tone from en, the output was 1.91 dB (tt) and 2.57 dB (ss_cold) above the held copy at the ready edge, because the fast-charge ramp of vb_main kicked vb_aux up through the auxiliary coupling capacitors.
+     - serious
+     - The comparator still watches vb_main only. The kick now lands on the replica loop, which returns it with a time constant near 90 ns, and ready waits ten clock cycles after cas_on instead of four, so it rises about 650 ns after en. Shorting the loop's level shift during charge made the kick twice as large, and a four times larger ladder current slowed the return at ss_cold, so neither was kept.
+     - Row ``ready_settled`` on the wake-up bench at every corner.

@@ -47,3 +47,33 @@ vb_aux kicked up at wake-up
 ---------------------------
 
 At ss_cold the woken circuit settled 0.12 dB away from the copy held at its running point. vb_aux was 27 mV high at 1.5 us and still falling. When vb_main rises during fast charge, the coupling capacitors from the main gates push the auxiliary gates and vb_aux up, and that charge can only leave through the tap selector. At ss_cold the taps sit near 0.47 V, so the NMOS passes see about 0.6 V of gate drive against a cold threshold and are barely on. The selector passes were widened from 1 um to 16 um, the output pass to 32 um and the charge pass on vb_aux to 32 um. The bias filters were also cut from 20 to 5 kohm. A stronger fix (a pass with more gate drive, or a path that returns the kick during charge) is still open.
+
+Two-tone IM3 read at an unconverged step
+----------------------------------------
+
+The first two-tone deck ran gear at a 5 ps step. Its IM3 readings moved by up to 6 dB between codes and between windows, and the trim search picked code 2 on that noise. A tighter vntol and abstol had given the same figures, which we wrongly took as proof that the products were above the floor. The error came from the time step. Trapezoidal integration at a fixed 2.5 ps step agrees with 1.25 ps within 0.05 dB at every corner, at a quarter of the cost of gear at 1.25 ps. The deck now uses it, and the row ``im3_convergence`` checks it at every corner.
+
+Held code lost the slow corner
+------------------------------
+
+On the converged bench, code 2 gave -1.9 dB of IMD3 improvement at ss_cold, and an unheld search wanted the top code at tt and ss_cold but code 4 at ff_hot. The replica sat 83 mV above vb_aux at every corner, so the auxiliary density followed exp(-83 mV/nVt) and ran 0.21, 0.42 and 0.72 uA/um at ss_cold, tt and ff_hot. Its cascode was in triode, so the replica did not see the auxiliary drain either. A sweep of vb_aux by a forced source showed that the best auxiliary density lies between 0.78 and 0.98 uA/um at every corner and crossing. The replica now runs at about 1.5 uA/um in a loop that keeps its cascode saturated, and the ladder offset is 11 to 38 mV, so the density changes by less than 15 % over temperature.
+
+Auxiliary drain on the main cascode source, once more
+-----------------------------------------------------
+
+With the converged bench we tried again to put the auxiliary drains on the main cascode sources, as in the textbook DMGTR, and separately to pull 1 mA more through each auxiliary cascode so that its source node is stiffer. Both removed the cancellation: the best improvement fell from 7.5 to 0.7 dB at tt. The auxiliary cascode, at about 7 uA/um, is part of what cancels the third-order term, so its size and current are now fixed with the auxiliary pair, and the replica cascode copies its density.
+
+Main current set by the PMOS mirror
+-----------------------------------
+
+The main pair carried 7.1 mA at ss_cold and 9.4 mA at ff_hot for 8.5 mA at tt. The iref copy had its enable switch at the source, which degenerated it by up to 10 % at ss_cold, and the short PMOS feeds ran within 50 mV of triode at 1.08 V. The enable moved to the drain side, the reference pair went to 4 um length, and the PMOS mirror doubled in width at 1 um length. The main current now spans 8.8 to 10.4 mA over the corners.
+
+Gain at 1.08 V and 85 C
+-----------------------
+
+Gain at ss 1.08 V 85 C was 9.1 dB, and the main gm was 40 mS against 49 mS at tt. Besides the mirror repair, the main pair went from 100 um at 87 uA/um to 120 um at 82 uA/um, which raises gm per milliamp. A 140 um pair at 70 uA/um gave 11.7 dB there, but its higher output swing cut the IMD3 improvement to about 6 dB at tt, so 120 um is the compromise.
+
+Extracted core simulated finger by finger
+-----------------------------------------
+
+Magic's netlist of the drawn core holds 1,228 single-finger devices, and one two-tone window on it took more than eight times as long as on the schematic. ``layout/merge_fingers.py`` joins the fingers that share every terminal into one device with its ng, summing the junction areas and keeping every wiring capacitor, and the sign-off configuration simulates that netlist.

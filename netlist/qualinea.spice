@@ -19,15 +19,7 @@ xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb vss qualinea_core
 xmatch vdd drain_p drain_n rfout_p rfout_n qualinea_match
 
 * wire-load estimates, 0.1 fF/um of routed length
-cw_gate_p gate_p vss 40f
-cw_gate_n gate_n vss 40f
-cw_aux_p aux_p vss 15f
-cw_aux_n aux_n vss 15f
-cw_drain_p drain_p vss 60f
-cw_drain_n drain_n vss 60f
-cw_cas cas vss 30f
-cw_rep rep vss 20f
-cw_rep_fb rep_fb vss 10f
+* The core's own nets are left out, because its extraction carries them.
 cw_vb_main vb_main vss 30f
 cw_vb_aux vb_aux vss 20f
 cw_vb_raw vb_raw vss 20f

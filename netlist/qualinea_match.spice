@@ -1,7 +1,9 @@
 * qualinea output L-match: shunt coils to vdd and series cap_cmim
+* The coils are tuned against the extracted core, whose drains carry about
+* 0.2 pF of wiring each.
 
 .subckt qualinea_match vdd drain_p drain_n rfout_p rfout_n
-.param lmatch=4.25n cmatch_side=20u
+.param lmatch=3.8n cmatch_side=22u
 
 * shunt coils, series R for Q = 12 at 2.4 GHz
 lsh_p drain_p coil_p {lmatch}

@@ -9,15 +9,15 @@ xtail tail ibias vss vss sg13_lv_nmos w=4u l=2u ng=2 $ equal to the diode, 10 uA
 * input pair
 * The vin device is 14/9 the width of the vref device, so the pair balances
 * with vin about 20 mV below vref and settled is high at vin = vref.
-xin_vin mirror vin tail vss sg13_lv_nmos w=14u l=1u ng=14 $ 14:9 width ratio sets the offset
-xin_vref stage vref tail vss sg13_lv_nmos w=9u l=1u ng=9 $ same unit finger as vin side
+xin_vin mirror vin tail vss sg13_lv_nmos w=14u l=8u ng=14 $ 14:9 width ratio sets the offset, long for Vds headroom at 1.08 V
+xin_vref stage vref tail vss sg13_lv_nmos w=9u l=8u ng=9 $ same unit finger as vin side
 
 * load mirror
 * The header opens the load in power-down. With stage clamped to vss the pair
 * would otherwise pass current from the diode through the tail node.
 xheader load bias_off vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ wide switch, few mV drop
-xload_diode mirror mirror load vdd sg13_lv_pmos w=16u l=2u ng=8 $ low VSG for headroom at ss
-xload_out stage mirror load vdd sg13_lv_pmos w=16u l=2u ng=8 $ equal to the diode
+xload_diode mirror mirror load vdd sg13_lv_pmos w=64u l=2u ng=32 $ wide, low VSG for headroom at 1.08 V
+xload_out stage mirror load vdd sg13_lv_pmos w=64u l=2u ng=32 $ equal to the diode
 
 * output inverters
 xfirst_p ready_b stage vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ strong side, trip tracks the diode

@@ -2,7 +2,7 @@
 
 // Power-up sequencer for the transmit driver. When en is seen high, the bias
 // nodes are fast-charged for eight clock cycles, then the cascodes are switched
-// on, and ready is raised once the settle comparator agrees and at least four
+// on, and ready is raised once the settle comparator agrees and at least ten
 // cycles have passed. Dropping en or rst_n clears every output asynchronously,
 // and the driver then powers down without needing the clock.
 
@@ -17,15 +17,17 @@ module qualinea_seq (
     output logic ready
 );
 
-    localparam logic [3:0] CHARGE_END = 4'd7;
-    localparam logic [3:0] CASCODE_ON = 4'd8;
-    localparam logic [3:0] READY_MIN  = 4'd12;
+    // ready waits ten cycles after cas_on, because the fast-charge ramp of
+    // vb_main kicks vb_aux up and the comparator watches vb_main only
+    localparam logic [4:0] CHARGE_END = 5'd7;
+    localparam logic [4:0] CASCODE_ON = 5'd8;
+    localparam logic [4:0] READY_MIN  = 5'd18;
 
     logic       reset_meta;
     logic       reset_sync_n;
     logic       run;
     logic       enable_meta;
-    logic [3:0] step;
+    logic [4:0] step;
     logic       settled_meta;
     logic       settled_sync;
 

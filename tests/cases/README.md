@@ -1,6 +1,6 @@
 # Measurement test cases
 
-The simulator cases were written by ngspice 45 and are read by the measurement tests as real simulator output. Every one of them is made again by running its deck from this folder. The centroid placements are small text files written for the centroid test.
+The simulator cases were written by ngspice 45 and are read by the measurement tests as real simulator output. Every one of them is made again by running its deck from this folder. The other cases are small files written as test inputs: the centroid placements, a made-up extraction for the finger merge, and run folders whose logs have the form that signoff writes, each with the page that its generator must make from it.
 
 | files | made by | read by |
 | --- | --- | --- |
@@ -8,6 +8,9 @@ The simulator cases were written by ngspice 45 and are read by the measurement t
 | `cubic/tones_on.txt`, `cubic/tones_off.txt`, `cubic/tones_half.txt`, `cubic/tones_low.txt` | `ngspice -b twotone_cubic.sp` | `tests/test_tones.py` |
 | `search_dft.sp` | run by the test itself | `tests/test_search_dft.py` |
 | `search_walk.sp` | run by the test itself | `tests/test_search_walk.py` |
+| `merge_fingers.spice` | written as a test input | `tests/test_merge_fingers.py` |
+| `op_small/`, `op_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_op_table.py` |
+| `crossings_small/`, `crossings_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_crossings_table.py` |
 | `centroid_good.txt`, `centroid_wrong_order.txt`, `centroid_unmirrored.txt`, `centroid_garbled.txt`, `centroid_garbled_layout.dat` | written as test inputs | `tests/test_centroid.py` |
 
 The RC two-port is a 50 ohm series resistor into a 200 ohm resistor and a 1 pF capacitor in shunt, swept from 0.1 to 10 GHz in 100 linear points. Note that `wrs2p` writes nothing unless a vector named `Rbase` exists, so the deck sets it with `let`. Its K is 1.5 at every frequency (1 + 2 x 50 / 200).
