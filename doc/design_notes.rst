@@ -19,7 +19,38 @@ The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the
 Two-tone step convergence
 -------------------------
 
-RESULTS_STEP
+The IM3 products sit near -92 dBm with the auxiliary pair on, 80 dB under the tones, where the time step and not the tolerances sets the error. We ran one settled 20 ns window at tt and the held code, with both integration methods at three steps, through ``make step-study`` on commit 7edd289. The larger IM3 product reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Method
+     - 5 ps
+     - 2.5 ps
+     - 1.25 ps
+   * - aux on
+     - gear
+     - -76.90 dBm
+     - -92.40 dBm
+     - -92.39 dBm
+   * - aux on
+     - trapezoidal
+     - -94.96 dBm
+     - -92.41 dBm
+     - -92.40 dBm
+   * - aux off
+     - gear
+     - -75.55 dBm
+     - -80.52 dBm
+     - -80.51 dBm
+   * - aux off
+     - trapezoidal
+     - -82.02 dBm
+     - -80.51 dBm
+     - -80.51 dBm
+
+At 5 ps gear reads the aux-on product 15 dB high, which is how the first circuit's search came to pick its code on noise. Both methods agree within 0.02 dB at 2.5 ps, and trapezoidal is closer at 5 ps, so the benches use trapezoidal at a fixed 2.5 ps. The settling before the window was cut from 50 to 30 ns after a copy of the window deck, run outside the benches on an earlier cut of this circuit, gave the same IM3 within 0.01 dB after 30, 50 and 70 ns. The row ``im3_convergence`` repeats the aux-on window at 1.25 ps at every corner, on the extracted core, and must agree within 0.5 dB.
 
 Trim tracking
 -------------

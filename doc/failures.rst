@@ -77,3 +77,13 @@ Extracted core simulated finger by finger
 -----------------------------------------
 
 Magic's netlist of the drawn core holds 1,228 single-finger devices, and one two-tone window on it took more than eight times as long as on the schematic. ``layout/merge_fingers.py`` joins the fingers that share every terminal into one device with its ng, summing the junction areas and keeping every wiring capacitor, and the sign-off configuration simulates that netlist.
+
+Extracted core unstable above 6 GHz
+-----------------------------------
+
+The first sign-off run on the extracted core gave K of -2.6 at 10 GHz at ss_cold, where the schematic had given 5.3. The cascode rows put about 100 fF of wiring between each drain and its cascode source (mid_p, mid_n), and with the cascode gate held at AC ground that capacitance turns the cascode into a Colpitts-like stage whose drain reflects gain. Removing only those capacitors from the extraction restored K to 3.9. Each drain now has an rppd and cap_cmim snubber to vss (about 150 ohm and 55 fF), which holds K above 3 over the band and costs about 0.1 dB of gain at 2.4 GHz.
+
+Extracted core detunes the match
+--------------------------------
+
+The extracted drains carry about 0.2 pF of wiring each, against the 60 fF that the schematic's wire-load estimate had given them. That raised the gain by 0.7 dB and cut the IMD3 improvement at tt from 8 to 6 dB. The shunt coils went from 4.25 to 3.8 nH and the series capacitors from 20 to 22 um a side, which brings the gain back and widens the cancellation, at ff 1.08 V 85 C most of all (2.6 to 3.8 dB).

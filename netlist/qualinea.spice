@@ -16,7 +16,7 @@ xcharge vdd vss charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd vss vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux vss qualinea_input
 xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb vss qualinea_core
-xmatch vdd drain_p drain_n rfout_p rfout_n qualinea_match
+xmatch vdd vss drain_p drain_n rfout_p rfout_n qualinea_match
 
 * wire-load estimates, 0.1 fF/um of routed length
 * The core's own nets are left out, because its extraction carries them.
