@@ -102,7 +102,7 @@ $(addprefix crossings-,$(CROSSINGS_RUNS)): crossings-%: setup rtl extract
 	-$(CROSSINGS_SIM) $(crossings_$*) $(CROSSINGS_BENCHES) --out $(BUILD)/crossings/$*
 
 # Code that an unheld search picks at each corner and crossing
-TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 3
+TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 2
 
 trim-track: setup rtl extract
 	$(TRACK_SIM) --corner tt,ss_cold,ff_hot --out $(BUILD)/trim_track

@@ -15,9 +15,11 @@ ainputs [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(settled vss)]
 
 * sequencer RTL
 * Port order follows the module declaration, inputs first and then outputs.
-* ngspice lowercases the sim_args string, so the project root path must be
-* lowercase. A vvp file that cannot be opened only prints a message, and the
-* outputs then stay low without the simulation failing.
+* ngspice lowercases the sim_args string. signoff hands each run a copy of the
+* vvp under a lowercase name in the run's own folder, so a checkout path with
+* capitals is harmless, and the deck runs only through signoff. A vvp that
+* cannot be opened only prints a message and leaves the outputs low, so the
+* ready measurement of the wake-up deck fails and signoff voids the run.
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/qualinea_seq.vvp"]
 + delay=10p
 artl [clk_bit rst_n_bit en_bit settled_bit]

@@ -55,9 +55,89 @@ At 5 ps gear reads the aux-on product 15 dB high, which is how the first circuit
 Trim tracking
 -------------
 
-RESULTS_TRACK
+The code that an unheld search would pick at each corner and crossing is the design's key figure, because the code is chosen once at tt and held everywhere else. ``make trim-track`` runs the two-tone search walk at every condition (trim_search set to 1), on the extracted core, on commit f39471a. The penalty is how much higher the held code's IM3 lies than the best code's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Best code
+     - Distance from the held code 4
+     - Penalty of the held code
+   * - tt, 1.2 V, 27 C
+     - 4
+     - 0
+     - 0 dB
+   * - tt, 1.08 V, 85 C
+     - 3
+     - -1
+     - 0.19 dB
+   * - tt, 1.32 V, -40 C
+     - 5
+     - +1
+     - 0.82 dB
+   * - ss_cold (1.08 V, -40 C)
+     - 4
+     - 0
+     - 0 dB
+   * - ss, 1.08 V, 85 C
+     - 4
+     - 0
+     - 0 dB
+   * - ss, 1.32 V, -40 C
+     - 6
+     - +2
+     - 13.5 dB
+   * - ff_hot (1.32 V, 85 C)
+     - 2
+     - -2
+     - 0.73 dB
+   * - ff, 1.08 V, 85 C
+     - 1
+     - -3
+     - 0.47 dB
+   * - ff, 1.32 V, -40 C
+     - 2
+     - -2
+     - 1.12 dB
+
+The tracking error runs from -3 to +2 codes. The fast corners want less auxiliary current than tt and the slow cold one at high supply wants more, which the replica, tracking the auxiliary density alone, does not copy. Most curves are flat near their least value, so the penalty stays near 1 dB. The exception is ss at 1.32 V and -40 C, whose null at code 6 is deep and narrow, but the held code still gives about 6 dB of improvement there. At ff, 1.08 V and 85 C the null is shallow at every code (the best code is only 0.5 dB better), and that crossing sets the least improvement of the design, near 3.6 dB.
 
 Simulated windows in CI
 -----------------------
 
-RESULTS_WINDOWS
+CI's time is counted in simulated windows and time points, because seconds depend on the machine and on what else runs on it. A two-tone window is 30 ns of settling and 20 ns of reading at a fixed 2.5 ps step, 20,000 points. The counts below are those of the CI run on commit f39471a, whose run folders give the wall time of each run (on 8 cores, with other simulations sharing the machine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Count
+     - Wall time, summed over runs
+   * - twotone
+     - tt, ss_cold, ff_hot; the four crossings; 8 samples at tt, 8 at ss_cold and 4 at ff_hot
+     - 78 windows: the tt search walk takes 3 or 4 windows a die (30 over the 8 samples), every other run 1, and each run adds its aux-off window
+     - 3385 s
+   * - convergence
+     - tt, ss_cold, ff_hot
+     - 12 window equivalents: one window at 2.5 ps, one at 1.25 ps (two windows' cost) and one at -35 dBm a corner
+     - 629 s
+   * - wakeup
+     - tt, ss_cold, ff_hot
+     - 3 transients of 150,000 points, each with three copies of the analog top and the sequencer in d_cosim
+     - 5194 s
+   * - compression
+     - tt
+     - up to 17 stepped 40 ns transients at 5 ps, stopping at the 1 dB point
+     - 298 s
+   * - shutdown, sparam, noise, replica_loop
+     - 3 corners each (noise at tt)
+     - one 1 us transient at a 1 ns step, or small-signal sweeps
+     - 12 s
+   * - qualinea_core
+     - tt, ss_cold, ff_hot, and the layout fault
+     - DRC, LVS, extraction and one AC sweep a corner
+     - under 1 minute
+
+The whole CI run took 33 minutes of wall time and 125 minutes of CPU time, so a machine with two cores needs a little over an hour. The wake-up bench is the longest single run (about 29 minutes with the machine shared), and it sets the wall time on 8 cores. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the tt wake-up deck from the CI run on commit 7edd289, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0235 dB, settle_db 0.0119 dB and drift_db 0.0068 dB, the same as at 10 ps to within 0.0002 dB.

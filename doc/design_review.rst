@@ -126,7 +126,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - Devices meant to be saturated were not: the vcas feed and the replica cascode in triode, the comparator input 15 mV from triode at ss_cold, the tap selector barely on at ss_cold.
      - moderate
      - The replica cascode now sits in its own loop (row 21). The vcas feed stays in triode at tt and at 1.08 V, because lowering vcas to saturate it costs up to 2 dB of IMD3 improvement. Each remaining margin under 50 mV is listed in the open items.
-     - ``make op`` (Operating point in the design notes).
+     - ``make op`` (the Operating point page).
    * - 24
      - ready rose about 2 dB before the output settled: with the tone from en, the output was 1.91 dB (tt) and 2.57 dB (ss_cold) above the held copy at the ready edge, because the fast-charge ramp of vb_main kicked vb_aux up through the auxiliary coupling capacitors.
      - serious

@@ -51,7 +51,7 @@ At ss_cold the woken circuit settled 0.12 dB away from the copy held at its runn
 Two-tone IM3 read at an unconverged step
 ----------------------------------------
 
-The first two-tone deck ran gear at a 5 ps step. Its IM3 readings moved by up to 6 dB between codes and between windows, and the trim search picked code 2 on that noise. A tighter vntol and abstol had given the same figures, which we wrongly took as proof that the products were above the floor. The error came from the time step. Trapezoidal integration at a fixed 2.5 ps step agrees with 1.25 ps within 0.05 dB at every corner, at a quarter of the cost of gear at 1.25 ps. The deck now uses it, and the row ``im3_convergence`` checks it at every corner.
+The first two-tone deck ran gear at a 5 ps step. Its IM3 readings moved by up to 6 dB between codes and between windows, and the trim search picked code 2 on that noise. A tighter vntol and abstol had given the same figures, which we wrongly took as proof that the products were above the floor. The error came from the time step. At a fixed 2.5 ps step both gear and trapezoidal integration agree with 1.25 ps within 0.02 dB, and trapezoidal stays closer at 5 ps, so the deck now uses trapezoidal at 2.5 ps, and the row ``im3_convergence`` checks it at every corner.
 
 Held code lost the slow corner
 ------------------------------

@@ -1,7 +1,7 @@
 Power-down levels
 =================
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current once this state has settled (0.34 uA at ff_hot in the CI run of signoff/qualinea.toml).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current once this state has settled (0.37 uA at ff_hot in the CI run of commit f39471a).
 
 .. list-table::
    :header-rows: 1

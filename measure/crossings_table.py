@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from op_table import TableError, list_table, read_title
+from op_table import TableError, list_table, parse_condition, read_title
 
 BENCHES = ("twotone", "sparam", "shutdown", "wakeup")
 
@@ -256,13 +256,6 @@ def render(columns, found, command):
     lines.append("")
     lines += list_table(["Figure", "Limit"] + labels, rows)
     return "\n".join(lines).rstrip() + "\n"
-
-
-def parse_condition(text):
-    label, separator, folder = text.partition("=")
-    if not separator or not label or not folder:
-        raise TableError(f"{text!r}: expected LABEL=FOLDER")
-    return label, folder
 
 
 def main(argv=None):

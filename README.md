@@ -26,7 +26,64 @@ clk, rst_n, en --> sequencer --> bias_on, charge, cas_on;  settled --> ready
 
 ## Results
 
-RESULTS_BLOCK
+The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged); the other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The extracted figures below come from the CI run of commit f39471a (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic figures come from `signoff sim signoff/qualinea.toml twotone convergence sparam shutdown replica_loop --corner tt,ss_cold,ff_hot --samples 0 --schematic` on the same commit; the wake-up, compression and noise benches and the mismatch samples were not run on the schematic. No figure comes from the model, which is not built yet.
+
+| Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
+|---|---|---|---|---|---|
+| Power gain at 2.4 GHz | at least 10 dB | 11.54 | 11.91 | ff_hot | met |
+| Output third-order intercept | at least +13 dBm | 24.49 | 25.16 | ss_cold | met |
+| IMD3 improvement, aux_en high against low | at least 3 dB | 8.40 | 9.46 | ff_hot | met |
+| DC power | at most 28 mW | 24.73 | 24.78 | tt | met |
+| OIP3, 8 mismatch samples at tt, each trimmed | at least +13 dBm | | 26.87 | tt sample 1 | met |
+| IMD3 improvement, 8 mismatch samples at tt | at least 3 dB | | 11.20 | tt sample 1 | met |
+| Stability factor K, 0.1 to 10 GHz | above 1 | 6.77 | 2.85 | ff_hot | met |
+| \|delta\|, 0.1 to 10 GHz | below 1 | 0.979 | 0.979 | ff_hot | met |
+| Whole circuit gain after wake-up, tt | at least 10 dB | | 12.31 | tt | met |
+| Whole circuit gain after wake-up | at least 10 dB | | 11.97 | ff_hot | met |
+| Ready after en | at most 1000 ns | | 650.2 | ss_cold | met |
+| Output at 1 us from its settled value | at most 0.5 dB | | 0.050 | ss_cold | met |
+| Shutdown current, ff_hot | at most 5 uA | 0.43 | 0.37 | ff_hot | met |
+| Model OIP3 against the transistors | within 1.5 dB | | | | not built |
+| Sequencer bench, reset test, routing, setup and hold | | | | | not built |
+| Output P1dB (stretch) | at least +5 dBm | | 5.92 | tt | met |
+| Noise figure from .noise (stretch) | at most 7 dB | | 5.42 | tt | met |
+| IM3 at 2.5 ps against 1.25 ps | at most 0.5 dB | 0.015 | 0.016 | tt | met |
+| IM3 fall for 10 dB less drive | 28 to 32 dB | 32.17 | 32.68 | tt | missed at tt, open |
+| Gain at 1.08 V, 85 C | at least 10 dB | 10.31 | 10.65 | ss_cold 1.08 V 85 C | met |
+| IMD3 improvement at 1.08 V, 85 C | at least 3 dB | 3.99 | 3.58 | ff_hot 1.08 V 85 C | met |
+| Gain at 1.32 V, -40 C | at least 10 dB | 12.55 | 12.90 | ss_cold 1.32 V -40 C | met |
+| IMD3 improvement at 1.32 V, -40 C | at least 3 dB | 6.86 | 6.41 | ss_cold 1.32 V -40 C | met |
+| OIP3, 8 samples at ss_cold, held code | at least +13 dBm | | 23.68 | ss_cold sample 8 | met |
+| IMD3 improvement, 8 samples at ss_cold, held code | at least 3 dB | | 8.86 | ss_cold sample 8 | met |
+| OIP3, 4 samples at ff_hot, held code | at least +13 dBm | | 25.30 | ff_hot sample 1 | met |
+| IMD3 improvement, 4 samples at ff_hot, held code | at least 3 dB | | 7.94 | ff_hot sample 1 | met |
+| Code found at tt against the held code | 0 | 1 | 0 | tt | met on the extracted core |
+| K of the common-mode two-port | above 1 | 2.92 | 3.43 | tt | met |
+| Drift over the last 100 ns against the held copy | at most 0.05 dB | | 0.008 | ss_cold | met |
+| Output at the ready edge against the held copy, tone from en | at most 0.5 dB | | 0.24 | ss_cold | met |
+| iref pin voltage in power-down and wake-up | at most 1.08 V | | 0.48 | ss_cold | met |
+| Peak Vds of main and cascode at power-down | at most 1.5 V | 1.18 | 1.07 | ff_hot | met |
+| Peak cascode Vds at the 1 dB point (stretch) | at most 1.5 V | | 1.56 | tt | missed |
+| Replica loop phase margin | at least 45 deg | 88.1 | 87.7 | ss_cold | met |
+
+The held code is 4. The tt search picks it on the extracted core, which is what the chip has; on the schematic it picks 3, because the match is tuned for the extracted drains.
+
+How far the corners are, from the same CI run:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Power gain (dB) | 12.28 | 12.02 | 11.91 |
+| OIP3 (dBm) | 27.58 | 25.16 | 26.08 |
+| IMD3 improvement (dB) | 12.43 | 11.70 | 9.46 |
+| Gain at 1.08 V 85 C and at 1.32 V -40 C (dB) | | 10.65, 12.90 | 11.34, 13.33 |
+| IMD3 improvement at 1.08 V 85 C and at 1.32 V -40 C (dB) | | 11.00, 6.41 | 3.58, 7.68 |
+| Ready after en (ns) | 650.1 | 650.2 | 650.1 |
+| Output at the ready edge against the held copy (dB) | 0.024 | 0.238 | 0.062 |
+| Stability K, differential | 3.21 | 3.28 | 2.85 |
+
+The design's key figure is how far the best code moves from the held code over the corners and crossings. `make trim-track` (on commit f39471a) finds the best code at 4 at tt, ss_cold and ss 1.08 V 85 C, at 3 and 5 at the tt crossings, at 6 at ss 1.32 V -40 C, and at 2, 1 and 2 at ff_hot and its two crossings, so the held code is at most three codes from the best one. The design notes give the IM3 that each step costs.
+
+Open items, each with its reason, are listed in `signoff/pending`, which CI prints.
 
 ## Running
 
