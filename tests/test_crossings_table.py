@@ -5,6 +5,10 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from table_helpers import assert_fails, edit  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "measure" / "crossings_table.py"
 CASE = ROOT / "tests" / "cases" / "crossings_small"
@@ -29,18 +33,6 @@ def case(tmp_path):
 
 def log(folder, bench, name="run.log", run=TT_RUN):
     return folder / str(run).format(bench=bench) / name
-
-
-def edit(path, old, new):
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
-
-
-def assert_fails(result, out, words):
-    assert result.returncode != 0
-    assert words in result.stderr
-    assert not out.exists()
 
 
 def test_known_logs_give_known_page(tmp_path):
