@@ -135,6 +135,22 @@ CI's time is counted in simulated windows and time points, because seconds depen
      - 3 corners each (noise at tt)
      - one 1 us transient at a 1 ns step, or small-signal sweeps
      - 12 s
+   * - model
+     - tt
+     - 5 windows (code 4 and aux off at -35 and -20 dBm for the fit, code 4 at -25 dBm for the comparison), 10 operating-point transients of 200 ns, 9 DC sweeps of the core, one single tone stepped over 14 powers, and one bias block transient
+     - 161 s (5.4 CPU minutes)
+   * - seq_bench, seq_reset
+     - once each
+     - one bias block transient of 1.5 us, then Icarus
+     - 63 s
+   * - seq_flow
+     - once
+     - the stock OpenROAD flow on 59 cells, then OpenSTA at the slow and fast corners
+     - 67 s on 3 cores (106 CPU seconds)
+   * - faults of qualinea
+     - bias_filter (seq_bench once), stability_k (sparam at 3 corners), sequencer_bench (seq_bench once)
+     - two bias block transients and three small-signal sweeps
+     - about 2 minutes
    * - qualinea_core
      - tt, ss_cold, ff_hot, and the layout fault
      - DRC, LVS, extraction and one AC sweep a corner

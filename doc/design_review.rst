@@ -132,3 +132,18 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - serious
      - The comparator still watches vb_main only. The kick now lands on the replica loop, which returns it with a time constant near 90 ns, and ready waits ten clock cycles after cas_on instead of four, so it rises about 650 ns after en. Shorting the loop's level shift during charge made the kick twice as large, and a four times larger ladder current slowed the return at ss_cold, so neither was kept.
      - Row ``ready_settled`` on the wake-up bench at every corner.
+   * - 25
+     - Planted circuit fault: the 10 pF capacitor of the vb_main filter is left out. The linear rows do not see it (IMD3 improvement at ff_hot falls from 9.5 to 8.0 dB, still met), but the fitted time constant of vb_main for the model falls from 96 to 50 ns.
+     - moderate
+     - The model's bias fit is held to a project row, so the missing filter is caught there.
+     - Row ``bias_filter`` on seq_bench, with the fault tests/faults/bias_no_decoupling.patch.
+   * - 26
+     - Planted circuit fault: the drain snubbers of the output match are left out. On the extracted core the drains then reflect gain above 6 GHz, and K falls to -2.6 at ss_cold.
+     - serious
+     - The snubbers stay in the match.
+     - Row ``stability_k`` on the sparam bench, with the fault tests/faults/match_no_snubber.patch.
+   * - 27
+     - Planted sequencer fault: ready no longer waits for settled, so it rises after the step count even when the bias never settles.
+     - serious
+     - The sequencer gates ready with the synchronised settled.
+     - Row ``sequencer_bench`` (the sequence with settled never rising), with the fault tests/faults/seq_ready_ignores_settled.patch.

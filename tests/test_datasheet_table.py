@@ -1,0 +1,43 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "measure"))
+import datasheet_table  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet_small"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build(tmp_path, values="values.csv"):
+    out = tmp_path / "table.rst"
+    status = datasheet_table.main(["--config", str(CASE / "config.toml"), "--values", str(CASE / values),
+                                   "--run", "a test", "--out", str(out)])
+    return status, out
+
+
+def test_known_table(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    status, out = build(tmp_path)
+    assert status == 0
+    lines = out.read_text().splitlines()
+    gain = next(line for line in lines if line.startswith("Power gain"))
+    assert gain.split()[5:9] == ["dB", "12.5", "11", "11.5"]
+    assert "not measured" in next(line for line in lines if line.startswith("Model OIP3"))
+    assert "(temp 85, vdd 1.08)" in out.read_text()
+
+
+def test_worst_sample_both_orders():
+    spec_max = {"name": "x", "max": 5}
+    spec_min = {"name": "x", "min": 5}
+    pair = [("ff_hot sample 1", 0.4), ("ff_hot sample 2", 0.9)]
+    for entries in (pair, pair[::-1]):
+        assert datasheet_table.worst(spec_max, entries)[1] == 0.9
+        assert datasheet_table.worst(spec_min, entries)[1] == 0.4
+
+
+def test_garbled_and_missing_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert build(tmp_path, "garbled.csv")[0] == 1
+    assert build(tmp_path, "absent.csv")[0] == 1

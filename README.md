@@ -26,7 +26,7 @@ clk, rst_n, en --> sequencer --> bias_on, charge, cas_on;  settled --> ready
 
 ## Results
 
-The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged); the other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The extracted figures below come from the CI run of commit f39471a (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic figures come from `signoff sim signoff/qualinea.toml twotone convergence sparam shutdown replica_loop --corner tt,ss_cold,ff_hot --samples 0 --schematic` on the same commit; the wake-up, compression and noise benches and the mismatch samples were not run on the schematic. No figure comes from the model, which is not built yet.
+The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged); the other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The extracted figures below come from the CI run of commit f39471a (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic figures come from `signoff sim signoff/qualinea.toml twotone convergence sparam shutdown replica_loop --corner tt,ss_cold,ff_hot --samples 0 --schematic` on the same commit; the wake-up, compression and noise benches and the mismatch samples were not run on the schematic. The model and logic rows come from `signoff sim` runs at tt of the model, seq_bench, seq_reset and seq_flow benches on the files of this commit. They sit in the extracted column, because the transistors that the model is compared with run on the extracted core.
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -43,8 +43,13 @@ The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` 
 | Ready after en | at most 1000 ns | | 650.2 | ss_cold | met |
 | Output at 1 us from its settled value | at most 0.5 dB | | 0.050 | ss_cold | met |
 | Shutdown current, ff_hot | at most 5 uA | 0.43 | 0.37 | ff_hot | met |
-| Model OIP3 against the transistors | within 1.5 dB | | | | not built |
-| Sequencer bench, reset test, routing, setup and hold | | | | | not built |
+| Model OIP3 against the transistors, tt | at most 1.5 dB | | 0.13 | tt | met |
+| Sequencer bench failures, around the model | 0 | | 0 | RTL | met |
+| Unknown outputs after reset, Icarus | 0 | | 0 | RTL | met |
+| Routing violations of the sequencer | 0 | | 0 | flow | met |
+| Worst setup slack, slow and fast, 5 % derate | at least 0 ns | | 28.9 | flow, slow | met |
+| Worst hold slack, slow and fast, 5 % derate | at least 0 ns | | 0.124 | flow, fast | met |
+| vb_main filter time constant fitted for the model | at least 70 ns | | 95.8 | tt | met |
 | Output P1dB (stretch) | at least +5 dBm | | 5.92 | tt | met |
 | Noise figure from .noise (stretch) | at most 7 dB | | 5.42 | tt | met |
 | IM3 at 2.5 ps against 1.25 ps | at most 0.5 dB | 0.015 | 0.016 | tt | met |
@@ -103,9 +108,16 @@ Both build the sequencer, draw the matched core (`make layout`) and extract it (
 | `make trim-track` | the trim search at every corner and crossing, to record the code that an unheld search picks |
 | `make step-study` | two-tone IM3 at three steps with gear and trapezoidal integration |
 | `make trim-sweep` | auxiliary bias and gm3 at the eight codes at tt |
+| `make model-corners` | the model bench at tt, ss_cold and ff_hot, for the datasheet's power and trim plots |
+| `make touchstone` | the sparam bench at each corner, written to doc/sparam as Touchstone files |
+| `make plots` | the datasheet plots in doc/plots, from the two targets above |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 with ngspice's `ivlng` co-simulation library, KLayout with its Python module, Magic, Python 3.11, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The Python packages are in `requirements.txt` and are installed by both commands.
 
+The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 with `bash flow/run.sh` (flow/config.mk and flow/constraint.sdc), which is the seq_flow bench. On 3 cores the flow took 65 s of wall time and 95 s of CPU time for 59 cells. The flow's own `make lvs` fails as installed, so the flow stops at its final reports and OpenSTA reads the slack at each corner.
+
+The signoff faults check plants four slips, each a patch in tests/faults: the vb_main filter capacitor left out (row `bias_filter`), the match's drain snubbers left out (row `stability_k`), ready not waiting for settled (row `sequencer_bench`) and a strap of the drawn core without its vias (LVS of qualinea_core).
+
 ## Documents
 
-The documents are in doc/: Design review (faults found in the plan and the first circuit, their fixes and the runs that cover them), Design notes (the auxiliary bias, step convergence, trim tracking and the CI budget), Design failures, Operating point, Crossings and Power-down levels.
+The documents are in doc/: the Datasheet, Design review (faults found in the plan and the first circuit, their fixes and the runs that cover them), Design notes (the auxiliary bias, step convergence, trim tracking and the CI budget), Design failures, Operating point, Crossings and Power-down levels.

@@ -12,6 +12,9 @@ The simulator cases were written by ngspice 45 and are read by the measurement t
 | `op_small/`, `op_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_op_table.py` |
 | `crossings_small/`, `crossings_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_crossings_table.py` |
 | `centroid_good.txt`, `centroid_wrong_order.txt`, `centroid_unmirrored.txt`, `centroid_garbled.txt`, `centroid_garbled_layout.dat` | written as test inputs | `tests/test_centroid.py` |
+| `flow_route.json`, `flow_route_missing.json`, `flow_sta_slow.txt`, `flow_sta_fast.txt`, `flow_sta_garbled.txt` | written as test inputs, in the form of the flow's route metrics and OpenSTA's `report_worst_slack` | `tests/test_flow_reports.py` |
+| `model_cubic.sv`, `model_params_garbled.txt`, `model_window_garbled.txt` | written as test inputs (a stand-in cubic model for the sweep testbench, a parameter file and a window with a damaged line) | `tests/test_fit.py` |
+| `datasheet_small/` | written as test inputs, a limits file, a configuration and values in the form that signoff writes | `tests/test_datasheet_table.py` |
 
 The RC two-port is a 50 ohm series resistor into a 200 ohm resistor and a 1 pF capacitor in shunt, swept from 0.1 to 10 GHz in 100 linear points. Note that `wrs2p` writes nothing unless a vector named `Rbase` exists, so the deck sets it with `let`. Its K is 1.5 at every frequency (1 + 2 x 50 / 200).
 
