@@ -6,7 +6,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners
+.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners plots
 all: rtl layout extract
 
 # Python packages the measurements import
@@ -126,3 +126,10 @@ touchstone: setup rtl extract
 # Model at each corner, for the datasheet's power and trim plots
 model-corners: setup rtl extract
 	signoff sim signoff/qualinea.toml model --corner tt,ss_cold,ff_hot --out $(BUILD)/model_corners -j 3
+
+# Datasheet plots, from make touchstone and make model-corners
+plots:
+	mkdir -p $(BUILD)/plots
+	$(IVERILOG) -g2012 -o $(BUILD)/plots/wakeup_trace.vvp tb/wakeup_trace_tb.sv rtl/qualinea_seq.sv model/qualinea_model.sv
+	vvp -n $(BUILD)/plots/wakeup_trace.vvp +model_params=$(BUILD)/model_corners/spec/model/tt/model_params.txt +trace_out=$(BUILD)/plots/wakeup_trace.txt
+	$(PYTHON) measure/datasheet_plots.py

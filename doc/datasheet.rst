@@ -60,12 +60,12 @@ Pins
 Power-down
 ----------
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw SHUTDOWN_FF_HOT at ff_hot.
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.37 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit f39471a, whose circuit is unchanged since).
 
 Wake-up
 -------
 
-The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after seven cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least ten cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two.
+The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots``, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit f39471a. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after seven cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least ten cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two.
 
 .. list-table::
    :header-rows: 1
@@ -73,13 +73,13 @@ The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to 
    * - Event
      - Time after en (tt)
    * - bias_on and charge rise
-     - about 60 ns
+     - 41 ns
    * - charge falls
-     - about 280 ns
+     - 291 ns
    * - cas_on rises
-     - about 310 ns
+     - 322 ns
    * - ready rises
-     - READY_TT
+     - 635 ns (model with the RTL), 650 ns (transistors)
    * - RF tone applied by the bench
      - 950 ns
    * - output within 0.5 dB of its settled value
@@ -90,12 +90,44 @@ The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to 
 Performance
 -----------
 
-TABLE_INCLUDE
+The table holds every row of the specification and of the project, with its limit and its figure at each corner. Rows taken at one corner, or at a supply and temperature crossing (named in the row), show only the corners that they run at, and rows with mismatch samples show the worst sample. The figures come from the CI run named in the first line of the table, and the last column gives their source. The transistor rows run on the extracted core with the other blocks as schematics.
+
+.. include:: datasheet_figures.rst
 
 Model
 -----
 
-MODEL_SECTION
+The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \|x\|\ :sup:`2` x + a5 \|x\|\ :sup:`4` x), followed by a Rapp limiter that alone carries compression. Here x is the input wave and y the output wave in square-root watts, a1, a3 and a5 are complex and chosen by the trim code or by aux_en, and s(t) is the gain of the bias state during wake-up. Near the cancellation null a cubic alone would put OIP3 about 3 dB high, so a3 and a5 at the held code are fitted from two-tone windows at -35 and -20 dBm, either side of the -25 dBm comparison drive. The other codes take their terms from DC derivative sweeps of the extracted core, calibrated by those windows. The limiter comes from a single tone stepped from -20 to +6 dBm, and the wake-up time constants from a transient of the bias blocks alone. The model bench then compares the model's OIP3 at -25 dBm a tone and code 4 with a separate transistor window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model OIP3 (dBm)
+     - Transistor OIP3 (dBm)
+     - Error (dB)
+   * - tt
+     - 27.45
+     - 27.58
+     - 0.13
+   * - ss_cold
+     - 25.18
+     - 25.16
+     - 0.019
+   * - ff_hot
+     - 26.07
+     - 26.08
+     - 0.005
+
+These figures come from ``make model-corners`` on commit 3d2af2a. CI runs the model bench at tt only, where the row model_agreement applies, and its figure is in the table above. The model costs five two-tone windows, ten operating-point transients, nine DC sweeps, one stepped single tone and one bias transient a corner, about 5 CPU minutes.
+
+The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' three windows and the stepped single tone as points.
+
+.. image:: plots/power.png
+
+The full sweep at every code and corner is too long for CI, so it uses the model. The model's IMD3 improvement at -25 dBm a tone against the trim code follows. Note that the model's per-code terms come from DC sweeps, which move the cubic smoothly with the code, so they do not show the null that the transistor search finds. ``make trim-track`` found the best transistor code at 4 at tt and ss_cold, and at 2 at ff_hot (the Design notes, section Trim tracking).
+
+.. image:: plots/trim.png
 
 Layout
 ------

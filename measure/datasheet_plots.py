@@ -12,6 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
 import stability  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -51,15 +53,138 @@ def plot_stability(touchstone, out):
     save(fig, out, "extracted core, Touchstone files of make touchstone")
 
 
+
+class PlotError(Exception):
+    pass
+
+
+def read_sweep(path):
+    """Model sweep rows by set: pin, fundamental and IM3 per tone, all in dBm."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: file not found")
+    sweep = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            pin, fundamental, intermod = (float(value) for value in fields[1:4])
+        except (ValueError, IndexError):
+            raise PlotError(f"{path}:{number}: unparsed line") from None
+        sweep.setdefault(fields[0], []).append((pin, fundamental, intermod))
+    if "4" not in sweep or "off" not in sweep:
+        raise PlotError(f"{path}: code 4 or the aux-off set is missing")
+    return {name: np.array(rows) for name, rows in sweep.items()}
+
+
+def line_dbm(phasor):
+    return 10 * np.log10(1e3 * abs(phasor) ** 2)
+
+
+def transistor_points(run):
+    """Tone and IM3 per tone of the transistors' windows at code 4 with aux on."""
+    points = []
+    for pin, path in ((-35.0, run / "fit" / "window_on_35.txt"), (-25.0, run / "comparison" / "comparison.txt"),
+                      (-20.0, run / "fit" / "window_on_20.txt")):
+        time, output, _ = fit.read_window(path)
+        tone, intermod = fit.wave_phasors(time, output)
+        points.append((pin, line_dbm(tone), line_dbm(intermod)))
+    return np.array(points)
+
+
+def plot_power(run, out):
+    """Two-tone output and IM3, and single-tone gain, against input power at tt and code 4."""
+    run = Path(run)
+    sweep = read_sweep(run / "model_sweep.txt")["4"]
+    points = transistor_points(run)
+    time, (output,) = fit.read_columns(run / "fit" / "compression.txt", 1)
+    inputs, outputs = fit.compression_levels(time, output)
+    fig, (power_axis, gain_axis) = plt.subplots(2, 1, figsize=(5.5, 5.2), dpi=110, sharex=False)
+    power_axis.plot(sweep[:, 0], sweep[:, 1], "C0", label="output a tone, model")
+    power_axis.plot(sweep[:, 0], sweep[:, 2], "C3", label="IM3, model")
+    power_axis.plot(points[:, 0], points[:, 1], "o", color="C0", label="output a tone, transistors")
+    power_axis.plot(points[:, 0], points[:, 2], "s", color="C3", label="IM3, transistors")
+    power_axis.set_xlabel("input power a tone (dBm)")
+    power_axis.set_ylabel("power (dBm)")
+    power_axis.legend(fontsize=7)
+    power_axis.grid(True, alpha=0.3)
+    pin = 20 * np.log10(inputs) + 30
+    gain_axis.plot(pin, 20 * np.log10(outputs / inputs), "o", color="C2", label="single tone, transistors")
+    gain_axis.plot(sweep[:, 0], sweep[:, 1] - sweep[:, 0], "C0", label="two-tone, model, a tone")
+    gain_axis.set_xlabel("input power (dBm)")
+    gain_axis.set_ylabel("power gain (dB)")
+    gain_axis.legend(fontsize=7)
+    gain_axis.grid(True, alpha=0.3)
+    save(fig, out, "tt, code 4, extracted core; model from make model-corners")
+
+
+def plot_trim(runs, out):
+    """IMD3 improvement of the model at -25 dBm a tone against the trim code, at each corner."""
+    fig, axis = figure()
+    for corner in CORNERS:
+        sweep = read_sweep(Path(runs) / corner / "model_sweep.txt")
+        off = sweep["off"][np.isclose(sweep["off"][:, 0], -25.0)]
+        if len(off) != 1:
+            raise PlotError(f"{corner}: no aux-off point at -25 dBm")
+        improvement = []
+        for code in range(8):
+            rows = sweep.get(str(code))
+            if rows is None:
+                raise PlotError(f"{corner}: code {code} is missing")
+            here = rows[np.isclose(rows[:, 0], -25.0)]
+            if len(here) != 1:
+                raise PlotError(f"{corner}: no point at -25 dBm for code {code}")
+            improvement.append(off[0, 2] - here[0, 2])
+        axis.plot(range(8), improvement, "o-", color=STYLE[corner], label=corner)
+    axis.axvline(4, color="k", lw=0.8, ls=":")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("IMD3 improvement (dB)")
+    axis.legend(fontsize=8)
+    save(fig, out, "model at -25 dBm a tone, fitted at each corner by make model-corners; held code 4 dotted")
+
+
+def plot_wakeup(trace, out):
+    """Model output and the sequencer's outputs after en, from the wake-up trace."""
+    path = Path(trace)
+    if not path.is_file():
+        raise PlotError(f"{path}: file not found")
+    try:
+        data = np.loadtxt(path, comments="#")
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 8:
+        raise PlotError(f"{path}: expected 8 columns")
+    time = data[:, 0] - 100.0
+    fig, (out_axis, logic_axis) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=110, sharex=True,
+                                               gridspec_kw={"height_ratios": [2, 1]})
+    out_axis.plot(time, np.maximum(data[:, 1], -60), "C0")
+    out_axis.set_ylabel("output (dBm)")
+    out_axis.set_ylim(-40, -5)
+    out_axis.grid(True, alpha=0.3)
+    for offset, (column, name) in enumerate(((3, "bias_on"), (4, "charge"), (5, "cas_on"), (7, "ready"))):
+        logic_axis.plot(time, data[:, column] * 0.8 + 1.2 * (3 - offset), "k", lw=1)
+        logic_axis.text(-45, 1.2 * (3 - offset) + 0.2, name, fontsize=7)
+    logic_axis.set_yticks([])
+    logic_axis.set_xlabel("time after en (ns)")
+    logic_axis.set_xlim(-50, 1400)
+    save(fig, out, "model with the sequencer RTL at tt, -25 dBm tone, tb/wakeup_trace_tb.sv")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--touchstone", default="doc/sparam")
+    parser.add_argument("--model", default="build/model_corners/spec/model")
+    parser.add_argument("--trace", default="build/plots/wakeup_trace.txt")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
         plot_stability(args.touchstone, out / "stability.png")
-    except stability.MeasureError as error:
+        plot_power(Path(args.model) / "tt", out / "power.png")
+        plot_trim(args.model, out / "trim.png")
+        plot_wakeup(args.trace, out / "wakeup.png")
+    except (stability.MeasureError, fit.FitError, PlotError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     return 0

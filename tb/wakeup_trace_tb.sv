@@ -8,6 +8,7 @@ module wakeup_trace_tb;
     localparam real EN_NS = 100.0;
     localparam real END_NS = 1500.0;
     localparam real TRACE_NS = 1.0;
+    localparam real FIRST_NS = 50.0;
     localparam real TONE_DBM = -25.0;
 
     logic clk = 0, rst_n = 0, en = 0, aux_en = 1;
@@ -43,8 +44,11 @@ module wakeup_trace_tb;
     end
 
     // trace
+    // The outputs are unknown until the first clock edge after power-up, so the
+    // trace starts once reset has acted.
     always #(TRACE_NS) begin
-        $fdisplay(handle, "%.1f %.4f %.4f %0d %0d %0d %0d %0d", $realtime,
+        if ($realtime >= FIRST_NS)
+            $fdisplay(handle, "%.1f %.4f %.4f %0d %0d %0d %0d %0d", $realtime,
                   10.0 * $log10(1e3 * (out_re * out_re + out_im * out_im) + 1e-30), idd_ma,
                   bias_on, charge, cas_on, settled, ready);
         if ($realtime >= END_NS) begin

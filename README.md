@@ -26,7 +26,7 @@ clk, rst_n, en --> sequencer --> bias_on, charge, cas_on;  settled --> ready
 
 ## Results
 
-The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged); the other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The extracted figures below come from the CI run of commit f39471a (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic figures come from `signoff sim signoff/qualinea.toml twotone convergence sparam shutdown replica_loop --corner tt,ss_cold,ff_hot --samples 0 --schematic` on the same commit; the wake-up, compression and noise benches and the mismatch samples were not run on the schematic. The model and logic rows come from `signoff sim` runs at tt of the model, seq_bench, seq_reset and seq_flow benches on the files of this commit. They sit in the extracted column, because the transistors that the model is compared with run on the extracted core.
+The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged); the other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The extracted figures below come from the CI run of commit f39471a (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic figures come from `signoff sim signoff/qualinea.toml twotone convergence sparam shutdown replica_loop --corner tt,ss_cold,ff_hot --samples 0 --schematic` on the same commit; the wake-up, compression and noise benches and the mismatch samples were not run on the schematic. The model and logic rows come from the CI run of commit 3d2af2a. They sit in the extracted column, because the transistors that the model is compared with run on the extracted core.
 
 | Row | Limit | Schematic | Extracted core | Where (extracted) | Status |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ Both build the sequencer, draw the matched core (`make layout`) and extract it (
 | `make trim-sweep` | auxiliary bias and gm3 at the eight codes at tt |
 | `make model-corners` | the model bench at tt, ss_cold and ff_hot, for the datasheet's power and trim plots |
 | `make touchstone` | the sparam bench at each corner, written to doc/sparam as Touchstone files |
-| `make plots` | the datasheet plots in doc/plots, from the two targets above |
+| `make plots` | the datasheet plots in doc/plots (measure/datasheet_plots.py), from the two targets above and a model trace under the sequencer RTL |
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 with ngspice's `ivlng` co-simulation library, KLayout with its Python module, Magic, Python 3.11, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The Python packages are in `requirements.txt` and are installed by both commands.
 
