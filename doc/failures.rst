@@ -87,3 +87,13 @@ Extracted core detunes the match
 --------------------------------
 
 The extracted drains carry about 0.2 pF of wiring each, against the 60 fF that the schematic's wire-load estimate had given them. That raised the gain by 0.7 dB and cut the IMD3 improvement at tt from 8 to 6 dB. The shunt coils went from 4.25 to 3.8 nH and the series capacitors from 20 to 22 um a side, which brings the gain back and widens the cancellation, at ff 1.08 V 85 C most of all (2.6 to 3.8 dB).
+
+Model IM3 off by 0.9 dB from unequal sidebands
+----------------------------------------------
+
+The first fit of the model averaged the lower and upper IM3 lines of each transistor window as complex numbers. On this circuit the lower line is 4 to 5 dB below the upper one and about 50 degrees apart in phase, so the average missed the OIP3 that the bench reads (from the larger line) by 0.9 dB. The fit now keeps the larger line, with phases referred to the carrier, and fits the output limiter together with the polynomial, because the limiter adds about 0.4 dB to IM3 at -25 dBm. The model bench at tt then agrees within 0.13 dB.
+
+Bias time constants from a log fit
+----------------------------------
+
+vb_raw overshoots to about 1.0 V before it settles at 0.78 V, and vb_aux overshoots when the cascode comes on, so a log-linear fit of the settling gave 57 ns or 100 ns for nearly equal waveforms. model/settle_fit.py now takes each time constant from the 20 % and 80 % crossings of the final value, which repeat within 0.1 %.
