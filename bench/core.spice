@@ -24,7 +24,7 @@ vsignal signal 0 dc 0 ac 1
 csignal signal gate_p 1
 vgate_n gate_n 0 0
 
-xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb 0 qualinea_core
+xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas rep rep_fb 0 qualinea_core
 
 .nodeset v(gate_p)={gate_start}
 .option reltol=1e-5

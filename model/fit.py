@@ -290,7 +290,7 @@ def window_deck(folder, name, pin_dbm, aux, code=HELD_CODE):
 
 # Each state runs a short transient from its operating point, because a failed
 # operating point turns silently into a transient one and currents read wrong.
-NODES = ("vb_main", "vb_aux", "cas", "drain_p", "drain_n", "rep", "rep_fb")
+NODES = ("vb_main", "vb_aux", "cas", "drain_p", "drain_n", "rep", "rep_fb", "nbias")
 STATES = [(code, 1, 1) for code in CODES] + [(HELD_CODE, 0, 1), (HELD_CODE, 0, 0)]
 
 
@@ -311,7 +311,7 @@ def operating_deck(folder):
         "xload rfout_p rfout_n 0 host_load",
         ".option reltol=1e-5 method=gear",
         ".control", "set num_threads=1",
-        "save v.xsupply.vsupply#branch xdut.vb_main xdut.vb_aux xdut.cas xdut.drain_p xdut.drain_n xdut.rep xdut.rep_fb",
+        "save v.xsupply.vsupply#branch " + " ".join(f"xdut.{node}" for node in NODES),
     ]
     for code, aux, running in STATES:
         lines += [
@@ -333,7 +333,7 @@ def parse_states(text):
         fields = line.split()
         if not fields or fields[0] != "state":
             continue
-        if len(fields) != 12:
+        if len(fields) != 5 + len(NODES):
             raise FitError(f"garbled operating point line {line!r}")
         try:
             code, aux, running = (int(field) for field in fields[1:4])
@@ -363,7 +363,9 @@ def derivative_deck(folder, states):
         f"vcas cas 0 {held['cas']:.6g}",
         f"vrep rep 0 {held['rep']:.6g}",
         f"vrep_fb rep_fb 0 {held['rep_fb']:.6g}",
-        "xcore drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb 0 qualinea_core",
+        f"vnbias nbias 0 {held['nbias']:.6g}",
+        "xbleed 0 nbias auxmid_p auxmid_n qualinea_bleed",
+        "xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas rep rep_fb 0 qualinea_core",
         ".control", "set num_threads=1",
     ]
     for code in CODES:

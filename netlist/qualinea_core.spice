@@ -1,6 +1,6 @@
 * qualinea matched core: DMGTR transconductor, cascodes and auxiliary replica
 
-.subckt qualinea_core drain_p drain_n gate_p gate_n aux_p aux_n cas rep rep_fb vss
+.subckt qualinea_core drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas_rep rep rep_fb vss
 
 * main pair, 82 uA/um at tt, where gm3 is negative at every corner
 xmain_p mid_p gate_p vss vss sg13_lv_nmos w=120u l=0.13u ng=60
@@ -14,14 +14,14 @@ xaux_n auxmid_n aux_n vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 xcas_p drain_p cas mid_p vss sg13_lv_nmos w=800u l=0.13u ng=400
 xcas_n drain_n cas mid_n vss sg13_lv_nmos w=800u l=0.13u ng=400
 
-* The auxiliary pair has its own cascode on the same gate line. With the
-* auxiliary drain on the main cascode source the cancellation disappears.
+* auxiliary cascodes, on the same gate line, with their sources brought out for the bleed
 xauxcas_p drain_p cas auxmid_p vss sg13_lv_nmos w=32u l=0.13u ng=16
 xauxcas_n drain_n cas auxmid_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 
 * replica, same finger as the auxiliary pair, 1.5 uA/um at tt
 xrep mid_r rep vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 * replica cascode near the auxiliary cascode density, so mid_r follows auxmid_p
-xrep_cas rep_fb cas mid_r vss sg13_lv_nmos w=4u l=0.13u ng=2
+* Its gate is on vcas itself, which stays up while the fast charge runs.
+xrep_cas rep_fb cas_rep mid_r vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends qualinea_core
