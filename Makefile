@@ -6,7 +6,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners plots
+.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners plots phasor
 all: rtl layout extract
 
 # Python packages the measurements import
@@ -30,12 +30,17 @@ layout: $(BUILD)/layout/qualinea_core.gds
 $(BUILD)/layout/qualinea_core.gds: layout/core.py netlist/qualinea_core.spice
 	$(PYTHON) layout/core.py $@
 
-# Magic's extraction of the core, with its parallel fingers merged
+# Magic's extraction of the core, with its parallel fingers merged. The extraction holds
+# capacitance only, so the main pair's source return (the design notes' Core wiring page,
+# hand-calculated at 85 C) goes in as a resistor a side.
+SOURCE_RETURN_OHM := 0.20
+
 extract: $(BUILD)/extracted/qualinea_core_merged.spice
 
 $(BUILD)/extracted/qualinea_core_merged.spice: $(BUILD)/layout/qualinea_core.gds layout/merge_fingers.py
-	signoff extract signoff/qualinea_core.toml qualinea_core
-	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/qualinea_core.spice $@
+	signoff extract -D core_netlist= signoff/qualinea_core.toml qualinea_core
+	$(PYTHON) layout/merge_fingers.py --return-ohm $(SOURCE_RETURN_OHM) --return-gates gate_p,gate_n \
+	  $(BUILD)/extracted/qualinea_core.spice $@
 
 # Typical-corner benches
 TT_BENCHES := twotone convergence replica_loop sparam wakeup shutdown compression noise
@@ -102,10 +107,24 @@ $(addprefix crossings-,$(CROSSINGS_RUNS)): crossings-%: setup rtl extract
 	-$(CROSSINGS_SIM) $(crossings_$*) $(CROSSINGS_BENCHES) --out $(BUILD)/crossings/$*
 
 # Code that an unheld search picks at each corner and crossing
-TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 2
+# Run with make -j 3, one condition a core. A searched code away from the held one
+# misses trim_agreement and makes signoff sim exit non-zero, so every condition goes on.
+TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 1
+TRACK_RUNS := tt ss_cold ff_hot tt_1v08_85c tt_1v32_m40c ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c
+track_tt := --corner tt
+track_ss_cold := --corner ss_cold
+track_ff_hot := --corner ff_hot
+track_tt_1v08_85c := --corner tt --at vdd=1.08 --at temp=85
+track_tt_1v32_m40c := --corner tt --at vdd=1.32 --at temp=-40
+track_ss_1v08_85c := --corner ss_cold --at vdd=1.08 --at temp=85
+track_ff_1v32_m40c := --corner ff_hot --at vdd=1.32 --at temp=-40
+track_ff_1v08_85c := --corner ff_hot --at vdd=1.08 --at temp=85
+track_ss_1v32_m40c := --corner ss_cold --at vdd=1.32 --at temp=-40
 
-trim-track: setup rtl extract
-	$(TRACK_SIM) --corner tt,ss_cold,ff_hot --out $(BUILD)/trim_track
+trim-track: $(addprefix trim-track-,$(TRACK_RUNS))
+
+$(addprefix trim-track-,$(TRACK_RUNS)): trim-track-%: setup rtl extract
+	-$(TRACK_SIM) $(track_$*) --out $(BUILD)/trim_track/$*
 
 # Two-tone IM3 against integration method and step, at tt
 step-study: setup rtl extract
@@ -133,3 +152,28 @@ plots:
 	$(IVERILOG) -g2012 -o $(BUILD)/plots/wakeup_trace.vvp tb/wakeup_trace_tb.sv rtl/qualinea_seq.sv model/qualinea_model.sv
 	vvp -n $(BUILD)/plots/wakeup_trace.vvp +model_params=$(BUILD)/model_corners/spec/model/tt/model_params.txt +trace_out=$(BUILD)/plots/wakeup_trace.txt
 	$(PYTHON) measure/datasheet_plots.py
+
+# IM3 phasors of the main path and the auxiliary contribution at the corners and
+# crossings, and mismatch samples at ff 1.08 V 85 C with the held code. Run with
+# make -j 3 phasor, one simulation a job. A condition that fails goes on to the
+# others, and phasor_table.py then fails on the run that it cannot read.
+PHASOR_SIM := signoff sim signoff/qualinea.toml -j 1
+PHASOR_RUNS := tt ss_cold ff_hot ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c
+phasor_tt := --corner tt
+phasor_ss_cold := --corner ss_cold
+phasor_ff_hot := --corner ff_hot
+phasor_ss_1v08_85c := --corner ss_cold --at vdd=1.08 --at temp=85
+phasor_ff_1v32_m40c := --corner ff_hot --at vdd=1.32 --at temp=-40
+phasor_ff_1v08_85c := --corner ff_hot --at vdd=1.08 --at temp=85
+phasor_ss_1v32_m40c := --corner ss_cold --at vdd=1.32 --at temp=-40
+
+phasor: $(addprefix phasor-,$(PHASOR_RUNS)) phasor-samples
+	mkdir -p doc/plots
+	$(PYTHON) measure/phasor_table.py --out doc/phasor.rst --plot doc/plots/phasor.png \
+	  --samples $(BUILD)/phasor/samples $(foreach run,$(PHASOR_RUNS),$(run)=$(BUILD)/phasor/$(run))
+
+$(addprefix phasor-,$(PHASOR_RUNS)): phasor-%: setup rtl extract
+	-$(PHASOR_SIM) phasor phasor_dc --samples 0 $(phasor_$*) --out $(BUILD)/phasor/$*
+
+phasor-samples: setup rtl extract
+	-$(PHASOR_SIM) twotone --samples 8 $(phasor_ff_1v08_85c) --out $(BUILD)/phasor/samples

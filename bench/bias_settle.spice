@@ -6,7 +6,6 @@
 .include ../netlist/qualinea_auxbias.spice
 .include ../netlist/qualinea_charge.spice
 .include ../netlist/qualinea_ready.spice
-.include ../netlist/qualinea_bleed.spice
 .include host.spice
 
 .param trim_search=0
@@ -32,12 +31,11 @@ vcharge_held charge_held 0 0
 
 * copy with the fast charge
 xreference iref en 0 host_reference
-xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas cas pbias nbias icmp qualinea_bias
+xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qualinea_bias
 xauxbias vdd 0 pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xcharge vdd 0 charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd 0 vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput 0 0 gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
-xbleed 0 nbias auxmid_p auxmid_n qualinea_bleed
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep rep_fb 0 qualinea_core
 ldrain_p vdd drain_p 4.25n
 ldrain_n vdd drain_n 4.25n
@@ -45,12 +43,11 @@ csettled settled 0 20f
 
 * copy without it, for the filter and comparator
 xreference_slow iref_slow en 0 host_reference
-xbias_slow vdd 0 iref_slow bias_on cas_on vb_raw_slow vb_main_slow vcas_slow cas_slow pbias_slow nbias_slow icmp_slow qualinea_bias
+xbias_slow vdd 0 iref_slow bias_on cas_on vb_raw_slow vb_main_slow vcas_slow vcas_slow cas_slow pbias_slow nbias_slow icmp_slow qualinea_bias
 xauxbias_slow vdd 0 pbias_slow nbias_slow bias_on aux_en trim0 trim1 trim2 rep_slow rep_fb_slow aux_sel_slow vb_aux_slow qualinea_auxbias
 xcharge_slow vdd 0 charge_held vb_raw_slow vb_main_slow aux_sel_slow vb_aux_slow qualinea_charge
 xready_slow vdd 0 vb_main_slow vb_raw_slow icmp_slow bias_on settled_slow qualinea_ready
 xinput_slow 0 0 gate_slow_p gate_slow_n aux_slow_p aux_slow_n vb_main_slow vb_aux_slow 0 qualinea_input
-xbleed_slow 0 nbias_slow auxmid_slow_p auxmid_slow_n qualinea_bleed
 xcore_slow drain_slow_p drain_slow_n gate_slow_p gate_slow_n aux_slow_p aux_slow_n auxmid_slow_p auxmid_slow_n cas_slow vcas_slow rep_slow rep_fb_slow 0 qualinea_core
 vdrain_slow vdd drain_feed_slow 0
 ldrain_slow_p drain_feed_slow drain_slow_p 4.25n

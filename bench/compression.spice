@@ -24,6 +24,7 @@ bmix_s mix_s 0 v=(v(rfout_p)-v(rfout_n))*sin(6.283185307*2.4e9*time)
 .option reltol=1e-5 method=gear
 
 .control
+set num_threads=1
 save mix_c mix_s xdut.drain_p xdut.drain_n xdut.xcore.mid_p xdut.xcore.mid_n
 set gain_small = 0
 set pin_previous = 0

@@ -24,6 +24,7 @@ xload rfout_p rfout_n 0 host_load
 .option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap
 
 .control
+set num_threads=1
 save rfout_p rfout_n
 
 * the twotone step, then half of it

@@ -20,6 +20,7 @@ xload rfout_p rfout_n 0 host_load
 .option reltol=1e-5
 
 .control
+set num_threads=1
 noise v(rfout_p, rfout_n) vsource lin 1 2.4g 2.4g
 setplot noise1
 * input-referred density against the thermal noise of the 100 ohm source loop

@@ -13,6 +13,8 @@ xload rfout_p rfout_n 0 host_load
 .option reltol=1e-5
 
 .control
+set num_threads=1
+
 * ngspice falls back to a transient when gmin and source stepping fail, and
 * reports its end state as the operating point. Deselect that, so a failed op
 * leaves no node voltages and the check below stops the run.
@@ -34,9 +36,14 @@ set saturated = ( core_main_p xcore.xmain_p.nsg13_lv_nmos core_main_n xcore.xmai
 + core_rep xcore.xrep.nsg13_lv_nmos core_rep_cas xcore.xrep_cas.nsg13_lv_nmos
 + bias_ref xbias.xref.nsg13_lv_nmos bias_ref_copy xbias.xref_copy.nsg13_lv_nmos
 + bias_pdiode xbias.xpdiode.nsg13_lv_pmos bias_nfeed xbias.xnfeed.nsg13_lv_pmos
-+ bias_ndiode xbias.xndiode.nsg13_lv_nmos bias_mfeed xbias.xmfeed.nsg13_lv_pmos
++ bias_ndiode xbias.xndiode.nsg13_lv_nmos
++ bias_mref_copy xbias.xmref_copy.nsg13_lv_nmos
++ bias_mpdiode xbias.xmpdiode.nsg13_lv_pmos bias_mfeed xbias.xmfeed.nsg13_lv_pmos
 + bias_mcas xbias.xmcas.nsg13_lv_nmos bias_mdiode xbias.xmdiode.nsg13_lv_nmos
-+ bias_cfeed xbias.xcfeed.nsg13_lv_pmos bias_cdiode xbias.xcdiode.nsg13_lv_nmos
++ bias_vtail xbias.xvtail.nsg13_lv_pmos bias_vin_sense xbias.xvin_sense.nsg13_lv_pmos
++ bias_vin_ref xbias.xvin_ref.nsg13_lv_pmos bias_vload_a xbias.xvload_a.nsg13_lv_nmos
++ bias_vload_b xbias.xvload_b.nsg13_lv_nmos bias_vturn xbias.xvturn.nsg13_lv_nmos
++ bias_vpdiode xbias.xvpdiode.nsg13_lv_pmos bias_vsink xbias.xvsink.nsg13_lv_nmos
 + bias_cmp_feed xbias.xcmp_feed.nsg13_lv_pmos
 + auxbias_rep_feed xauxbias.xrep_feed.nsg13_lv_pmos auxbias_lad_sink xauxbias.xlad_sink.nsg13_lv_nmos
 + ready_bias xready.xbias.nsg13_lv_nmos ready_tail xready.xtail.nsg13_lv_nmos
@@ -46,7 +53,8 @@ set saturated = ( core_main_p xcore.xmain_p.nsg13_lv_nmos core_main_n xcore.xmai
 * bias nodes under xdut
 set nodes = ( vb_main vb_main vb_raw vb_raw vb_aux vb_aux rep rep rep_fb rep_fb vcas vcas cas cas
 + pbias pbias nbias nbias icmp icmp drain_p drain_p
-+ mid_p xcore.mid_p mid_n xcore.mid_n auxmid_p xcore.auxmid_p auxmid_n xcore.auxmid_n mid_r xcore.mid_r
++ vref xbias.vref mdiode_d xbias.mdiode_d pmain xbias.pmain
++ mid_p xcore.mid_p mid_n xcore.mid_n auxmid_p auxmid_p auxmid_n auxmid_n mid_r xcore.mid_r
 + tap7 xauxbias.tap7 tap6 xauxbias.tap6 tap5 xauxbias.tap5 tap4 xauxbias.tap4
 + tap3 xauxbias.tap3 tap2 xauxbias.tap2 tap1 xauxbias.tap1 tap0 xauxbias.tap0 tap_sel xauxbias.tap_sel )
 

@@ -4,7 +4,6 @@
 .include ../netlist/qualinea_input.spice
 .include ../netlist/qualinea_bias.spice
 .include ../netlist/qualinea_auxbias.spice
-.include ../netlist/qualinea_bleed.spice
 .include host.spice
 
 .param trim_search=0
@@ -15,10 +14,9 @@ rsource_p rfin_p 0 50
 rsource_n rfin_n 0 50
 
 * the blocks of the loop, wired as in the analog top
-xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas cas pbias nbias icmp qualinea_bias
+xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qualinea_bias
 xauxbias vdd 0 pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
-xbleed 0 nbias auxmid_p auxmid_n qualinea_bleed
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep_gate rep_fb 0 qualinea_core
 ldrain_p vdd drain_p 4.25n
 ldrain_n vdd drain_n 4.25n
@@ -31,6 +29,7 @@ vinject rep_gate rep dc 0 ac 1
 .option reltol=1e-5
 
 .control
+set num_threads=1
 ac dec 40 10k 10g
 let loop = -v(rep)/v(rep_gate)
 let loop_db = db(loop)

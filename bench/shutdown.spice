@@ -25,6 +25,7 @@ xload rfout_p rfout_n 0 host_load
 .option reltol=1e-5 method=gear
 
 .control
+set num_threads=1
 save v.xsupply.vsupply#branch xdut.drain_p xdut.drain_n xdut.xcore.mid_p xdut.xcore.mid_n
 tran 20p 1000n 0 1n
 meas tran idd_average avg v.xsupply.vsupply#branch from=900n to=1000n

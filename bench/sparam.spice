@@ -34,6 +34,7 @@ xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on c
 .option reltol=1e-5
 
 .control
+set num_threads=1
 sp dec 40 100meg 10g
 let Rbase = 100
 wrs2p diff.s2p

@@ -33,6 +33,7 @@ vstep step_node 0 {step}
 .option reltol=1e-5
 
 .control
+set num_threads=1
 set code = 0
 while $code < 8
   alterparam trim = $code

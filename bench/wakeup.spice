@@ -73,6 +73,7 @@ bmix_early_s mix_early_s 0 v=(v(rfout_early_p)-v(rfout_early_n))*sin(6.283185307
 .option reltol=1e-5 method=gear
 
 .control
+set num_threads=1
 save en ready half iref mix_c mix_s mix_held_c mix_held_s mix_early_c mix_early_s xdut.vb_main xdut.vb_aux xdut.rep
 tran 10p 1500n 0 10p
 

@@ -18,8 +18,10 @@ INPUT_ROW = ["main_p", "aux_p", "rep", "main_n", "aux_n"]
 CASCODES = ["cas_p", "auxcas_p", "rep_cas", "cas_n", "auxcas_n"]
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "metal1": (8, 0),
-          "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-          "metal1_text": (8, 25), "metal2_text": (10, 25)}
+          "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0),
+          "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+          "metal2_text": (10, 25), "topmetal1_text": (126, 25)}
+BUS_STACK = [("metal3", "via3"), ("metal4", "via4"), ("metal5", "topvia1"), ("topmetal1", None)]
 
 # Sizes in nm
 GRID = 5
@@ -35,6 +37,11 @@ TRACK_WIDTH = {"gate": 500, "source_drain": 1000, "drain": 2000}
 TRACK_SPACE, SEGMENT_GAP = 350, 400
 STRAP_PITCH = 1300
 STACK_GAP, ROW_GAP, RING_WIDTH, RING_GAP = 600, 800, 600, 700
+COLUMN_VIAS = 4
+TOP_VIA, TOP_VIA_PITCH, TOP_VIA_ENCLOSURE = 420, 840, 420
+BUS_OVERHANG = 300
+VSS_PINS = 4
+OUTPUT_STACK_SPACING = 5000
 
 
 class DrawError(Exception):
@@ -112,6 +119,12 @@ def island(start, unit_list):
     return columns, gates
 
 
+def with_dummies(diffusion, net):
+    """The island with one dummy gate at each end, its diffusion and gate on net."""
+    columns, gates = diffusion
+    return [(net, True)] + columns + [(net, True)], [(net, None)] + gates + [(net, None)]
+
+
 def finger(devices, name):
     length = devices[name]["length"]
     return dict(width=devices[name]["finger"], length=length, pitch=length + 2 * CONTACT_TO_GATE + CONTACT)
@@ -130,8 +143,8 @@ def plan(devices):
     # input row with end dummies
     pattern = half_pattern(devices)
     unit = {name: (name, vss, devices[name]["drain"], devices[name]["gate"]) for name in INPUT_ROW}
-    columns, gates = island(vss, [unit["rep" if role == "rep" else f"{role}_{side}"] for side in "pn" for role in pattern])
-    columns, gates = [(vss, True)] + columns + [(vss, True)], [(vss, None)] + gates + [(vss, None)]
+    columns, gates = with_dummies(island(vss, [unit["rep" if role == "rep" else f"{role}_{side}"]
+                                               for side in "pn" for role in pattern]), vss)
     rows = [dict(name="input", islands=[[(columns, gates)]], outer=+1, gate_stack="G_in", outer_stack="ring_top",
                  inner_stack="D_in", **finger(devices, "main_p"))]
 
@@ -194,10 +207,36 @@ def columns_and_gates(row):
     return columns, contacts, dummies, fingers
 
 
+def roles(devices):
+    """Nets that carry the main current, the outputs, and the auxiliary cascode sources by side."""
+    main_drains = {devices[f"main_{side}"]["drain"] for side in "pn"}
+    outputs = {devices[f"cas_{side}"]["drain"] for side in "pn"}
+    edge = {}
+    for side, end in (("p", -1), ("n", +1)):
+        net = devices[f"aux_{side}"]["drain"]
+        if devices[f"auxcas_{side}"]["source"] != net:
+            raise DrawError(f"auxcas_{side} has its source on {devices[f'auxcas_{side}']['source']}, "
+                            f"not on the drain of aux_{side} ({net})")
+        edge[net] = end
+    if len(main_drains | outputs | set(edge)) != 6:
+        raise DrawError("the main drains, the outputs and the auxiliary cascode sources must be six nets")
+    return main_drains, outputs, edge
+
+
+def column_vias(bottom, width):
+    """Lower edges of the vias that one diffusion column gets, centred on the row."""
+    span = (COLUMN_VIAS - 1) * VIA_PITCH + VIA
+    if span + 2 * 150 > width:
+        raise DrawError(f"fingers {width} nm wide have no room for {COLUMN_VIAS} vias a column")
+    start = bottom + snap((width - span) // 2)
+    return [start + k * VIA_PITCH for k in range(COLUMN_VIAS)]
+
+
 def draw(netlist=NETLIST):
     """The layout, the input-row fingers as (device, x um, y um), and the half pattern."""
     ports, devices = read_netlist(netlist)
     vss, pattern, rows = plan(devices)
+    main_drains, outputs, edge_nets = roles(devices)
     place(rows)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -208,6 +247,16 @@ def draw(netlist=NETLIST):
         if any(value % GRID for value in (x1, y1, x2, y2)):
             raise DrawError(f"{name} off the grid at {x1, y1, x2, y2} nm")
         top.shapes(layer[name]).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via_array(name, x1, y1, x2, y2, size, pitch, inset):
+        across, along = (x2 - x1 - 2 * inset - size) // pitch + 1, (y2 - y1 - 2 * inset - size) // pitch + 1
+        if across < 1 or along < 1:
+            raise DrawError(f"no room for {name} in {x2 - x1} by {y2 - y1} nm")
+        left = x1 + snap((x2 - x1 - (across - 1) * pitch - size) // 2)
+        low = y1 + snap((y2 - y1 - (along - 1) * pitch - size) // 2)
+        for i in range(across):
+            for j in range(along):
+                box(name, left + i * pitch, low + j * pitch, left + i * pitch + size, low + j * pitch + size)
 
     # stub ends by stack and net
     parts = {row["name"]: columns_and_gates(row) for row in rows}
@@ -244,6 +293,22 @@ def draw(netlist=NETLIST):
             taken.add(slot)
             straps.append((net, held, slot * STRAP_PITCH, width))
 
+    # landings of the output buses, in strap slots left free
+    landings = []
+    for net in sorted(outputs):
+        xs = stubs["D_c"][net]
+        low, high = min(xs), max(xs)
+        free = [slot for slot in range(-(-(low + 250) // STRAP_PITCH), (high - 250) // STRAP_PITCH + 1) if slot not in taken]
+        count = max(1, round((high - low) / OUTPUT_STACK_SPACING))
+        for k in range(count):
+            target = low + (k + 0.5) * (high - low) / count
+            if not free:
+                raise DrawError(f"no room for the Metal3 landings of {net}")
+            slot = min(free, key=lambda slot: abs(slot * STRAP_PITCH - target))
+            free.remove(slot)
+            taken.add(slot)
+            landings.append((net, slot * STRAP_PITCH))
+
     # segments packed into tracks
     tracks = {}
     for stack, nets in stubs.items():
@@ -252,12 +317,20 @@ def draw(netlist=NETLIST):
             if stack in held:
                 extent[net] = [min(extent[net][0], x - width // 2 - 100), max(extent[net][1], x + width // 2 + 100)]
         slots = []
-        for net, (low, high) in sorted(extent.items(), key=lambda item: item[1]):
+        for net, (low, high) in sorted(extent.items(), key=lambda item: (item[0] not in main_drains, item[1])):
             slot = next((slot for slot in slots if slot[-1][2] + SEGMENT_GAP <= low), None)
             if slot is None:
                 slots.append(slot := [])
             slot.append((net, low, high))
         tracks[stack] = slots
+
+    # The main drains drop on Metal2 from the row, so they need the first track below it.
+    if {net for net, _, _ in tracks["D_in"][0]} & main_drains != main_drains:
+        raise DrawError(f"the main drains {sorted(main_drains)} do not fit on one track below the input row")
+    for net, end in edge_nets.items():
+        slot = next(slot for slot in tracks["D_in"] if net in {name for name, _, _ in slot})
+        if slot[0 if end < 0 else -1][0] != net:
+            raise DrawError(f"{net} has another track between it and the core's edge")
 
     # vertical order, top to bottom
     order = ["ring_top", "G_in", rows[0], "D_in", "S_c1", rows[1], "G_c1", "D_c", "G_c2", rows[2], "S_c2", "ring_bottom"]
@@ -306,13 +379,31 @@ def draw(netlist=NETLIST):
 
         per_column = (row["width"] - 140 + CONTACT_PITCH - CONTACT) // CONTACT_PITCH
         first = bottom + snap((row["width"] - per_column * CONTACT_PITCH + CONTACT_PITCH - CONTACT) // 2)
+        vias = column_vias(bottom, row["width"])
+        via_span = (vias[0] - 50, vias[-1] + VIA + 50)
         for x, net, outer in columns:
             for k in range(per_column):
                 box("cont", x - CONTACT // 2, first + k * CONTACT_PITCH, x + CONTACT // 2, first + k * CONTACT_PITCH + CONTACT)
+            main_drain = row["name"] == "input" and net in main_drains
             if outer:
                 land(row["outer_stack"], net, x, inner_edge + up * 20, up)
-            else:
+            elif not main_drain:
                 land(row["inner_stack"], net, x, outer_edge - up * 20, -up)
+            if row["name"] != "input" or not (outer or main_drain):
+                continue
+
+            # source columns up to the vss bus, main drains down on Metal2 to their track
+            for y in vias:
+                box("via1", x - VIA // 2, y, x + VIA // 2, y + VIA)
+                if outer:
+                    box("via2", x - VIA // 2, y, x + VIA // 2, y + VIA)
+            if outer:
+                box("metal2", x - METAL1_WIDTH // 2, via_span[0], x + METAL1_WIDTH // 2, via_span[1])
+                continue
+            box("metal1", x - METAL1_WIDTH // 2, outer_edge - up * 20, x + METAL1_WIDTH // 2, inner_edge + up * 20)
+            track = snap(sum(track_y[row["inner_stack"]][net]) // 2)
+            far = via_span[0] if abs(via_span[0] - track) > abs(via_span[1] - track) else via_span[1]
+            box("metal2", x - METAL1_WIDTH // 2, far, x + METAL1_WIDTH // 2, track)
 
         for x, net, gate_xs in contacts:
             for gate_x in gate_xs:
@@ -342,6 +433,35 @@ def draw(netlist=NETLIST):
                 for j in range(along):
                     box("via2", left + i * VIA_PITCH, bottom + j * VIA_PITCH, left + i * VIA_PITCH + VIA, bottom + j * VIA_PITCH + VIA)
 
+    # vss bus over the input row, Metal3 to TopMetal1
+    (start, diffusion), = rows[0]["placed"]
+    vss_bus = (start - BUS_OVERHANG, rows[0]["y"][0], start + island_width(rows[0], diffusion) + BUS_OVERHANG,
+               rows[0]["y"][1] + BUS_OVERHANG)
+    for metal, via in BUS_STACK:
+        box(metal, *vss_bus)
+        if via == "topvia1":
+            via_array(via, *vss_bus, TOP_VIA, TOP_VIA_PITCH, TOP_VIA_ENCLOSURE)
+        elif via:
+            via_array(via, *vss_bus, VIA, VIA_PITCH, 60)
+
+    # Output buses over the drain tracks, Metal5 and TopMetal1, reached through Metal3 and Metal4
+    # landings between the straps. Metal4 stays out of the rest because each strap that it
+    # covers adds coupling from the drain to the cascode source, which costs stability.
+    output_bus = {}
+    for net in sorted(outputs):
+        (low, high), = [(low, high) for slot in tracks["D_c"] for name, low, high in slot if name == net]
+        y1, y2 = track_y["D_c"][net]
+        for name, x in landings:
+            if name == net:
+                for metal, via in (("metal3", "via2"), ("metal4", "via3"), (None, "via4")):
+                    if metal:
+                        box(metal, x - 500, y1, x + 500, y2)
+                    via_array(via, x - 500, y1, x + 500, y2, VIA, VIA_PITCH, 60)
+        box("metal5", low, y1, high, y2)
+        output_bus[net] = (low + 700, y1, high - 700, y2)
+        box("topmetal1", *output_bus[net])
+        via_array("topvia1", *output_bus[net], TOP_VIA, TOP_VIA_PITCH, TOP_VIA_ENCLOSURE)
+
     # ptap ring on vss
     inside = top.bbox()
     left, right = snap(inside.left - RING_GAP - RING_WIDTH), snap(inside.right + RING_GAP) + RING_WIDTH
@@ -360,18 +480,37 @@ def draw(netlist=NETLIST):
             along, across = start + k * CONTACT_PITCH, edge + (RING_WIDTH - CONTACT) // 2
             box("cont", *((along, across, along + CONTACT, across + CONTACT) if horizontal else (across, along, across + CONTACT, along + CONTACT)))
 
+    # auxiliary cascode sources out to the core's edge as test points
+    edge_label = {}
+    for net, end in edge_nets.items():
+        (low, high), = [(low, high) for slot in tracks["D_in"] for name, low, high in slot if name == net]
+        y1, y2 = track_y["D_in"][net]
+        box("metal2", left if end < 0 else high, y1, low if end < 0 else right, y2)
+        edge_label[net] = (left + RING_WIDTH // 2 if end < 0 else right - RING_WIDTH // 2, (y1 + y2) // 2)
+
     # port labels
+    def label(name, text, x, y):
+        top.shapes(layer[name]).insert(db.Text(text, db.Trans(db.Vector(snap(x), snap(y)))))
+
     for net in ports:
         if net == vss:
-            top.shapes(layer["metal1_text"]).insert(db.Text(net, db.Trans(db.Vector(0, snap(sum(ring_top) // 2)))))
+            x1, y1, x2, y2 = vss_bus
+            for k in range(VSS_PINS):
+                label("topmetal1_text", net, x1 + (2 * k + 1) * (x2 - x1) // (2 * VSS_PINS), (y1 + y2) // 2)
+            continue
+        if net in output_bus:
+            x1, y1, x2, y2 = output_bus[net]
+            label("topmetal1_text", net, (x1 + x2) // 2, (y1 + y2) // 2)
+            continue
+        if net in edge_label:
+            label("metal2_text", net, *edge_label[net])
             continue
         found = [(stack, low, high) for stack in ["G_in", "G_c1", "D_c", "D_in", "S_c1"]
                  for slot in tracks.get(stack, []) for name, low, high in slot if name == net]
         if not found:
             raise DrawError(f"port {net} reaches no track")
         stack, low, high = found[0]
-        position = db.Vector(snap((low + high) // 2), snap(sum(track_y[stack][net]) // 2))
-        top.shapes(layer["metal2_text"]).insert(db.Text(net, db.Trans(position)))
+        label("metal2_text", net, (low + high) // 2, sum(track_y[stack][net]) // 2)
 
     top.transform(db.Trans(db.Vector(-left, -ring_bottom[0])))
     placement = [(name, x - left / 1000, y - ring_bottom[0] / 1000) for name, x, y in placement]

@@ -54,8 +54,31 @@ def read_device(line, number_in_file):
     return key, fingers, width, parameters
 
 
-def merge(text):
-    """The netlist text with its parallel fingers merged, and the device counts before and after."""
+def return_lines(devices, ohm, gates, net):
+    """Move the return terminal of the devices on each gate to its own node, and the resistors to net."""
+    lines, seen = [], set()
+    for key in list(devices):
+        drain, gate, source, bulk, model, length, width, other = key
+        if gate not in gates:
+            continue
+        if net not in (drain, source):
+            raise MergeError(f"the devices on {gate} have no terminal on {net}")
+        node = f"{net}_return_{gate}"
+        moved = (node, gate, source, bulk) if drain == net else (drain, gate, node, bulk)
+        devices[moved + (model, length, width, other)] = devices.pop(key)
+        if gate not in seen:
+            seen.add(gate)
+            lines.append(f"Rreturn_{gate} {node} {net} {ohm:.6g}")
+    missing = [gate for gate in gates if gate not in seen]
+    if missing:
+        raise MergeError(f"no device has its gate on {', '.join(missing)}")
+    return lines
+
+
+def merge(text, return_ohm=None, return_gates=(), return_net="vss"):
+    """The netlist text with its parallel fingers merged, and the device counts before and after.
+
+    With return_ohm, the devices on return_gates reach return_net through a resistor a gate."""
     header, devices, rest = [], OrderedDict(), []
     count = 0
     inside = False
@@ -85,6 +108,11 @@ def merge(text):
         raise MergeError("no devices found")
     if not any(line.strip().lower().startswith(".ends") for line in rest):
         raise MergeError("no .ends")
+    returns = []
+    if return_ohm is not None:
+        if not return_ohm > 0 or not return_gates:
+            raise MergeError(f"a source return needs a resistance above 0 and its gates, not {return_ohm} on {list(return_gates)}")
+        returns = return_lines(devices, return_ohm, return_gates, return_net)
 
     lines = list(header)
     for number_out, (key, entry) in enumerate(devices.items()):
@@ -94,6 +122,7 @@ def merge(text):
         words += [f"{name}={entry[name]:.6g}" for name in SUMMED]
         words += [f"{name}={value}" for name, value in other]
         lines.append(" ".join(words))
+    lines += returns
     lines += rest
     return "\n".join(lines) + "\n", count, len(devices)
 
@@ -102,20 +131,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge parallel fingers of an extracted netlist.")
     parser.add_argument("extracted", help="netlist written by signoff extract")
     parser.add_argument("merged", help="netlist to write")
+    parser.add_argument("--return-ohm", type=float, help="hand-calculated source return a side")
+    parser.add_argument("--return-gates", default="", help="gates of the devices that get it, comma-separated")
+    parser.add_argument("--return-net", default="vss", help="net that the return reaches")
     arguments = parser.parse_args(argv)
+    gates = [gate for gate in arguments.return_gates.split(",") if gate]
 
     source = Path(arguments.extracted)
     try:
         if not source.is_file():
             raise MergeError(f"{source}: file not found")
-        text, before, after = merge(source.read_text())
+        text, before, after = merge(source.read_text(), arguments.return_ohm, gates, arguments.return_net)
     except MergeError as error:
         print(f"merge_fingers.py: error: {error}", file=sys.stderr)
         return 1
 
     target = Path(arguments.merged)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"* {source.name} with parallel fingers merged by layout/merge_fingers.py\n" + text)
+    header = f"* {source.name} with parallel fingers merged by layout/merge_fingers.py\n"
+    if arguments.return_ohm is not None:
+        header += (f"* Rreturn_*: {arguments.return_ohm:g} ohm from the sources on {', '.join(gates)} to {arguments.return_net},"
+                   " hand-calculated from the drawn return (design notes, Core wiring), not extracted\n")
+    target.write_text(header + text)
     print(f"{target}: {before} fingers in {after} devices")
     return 0
 

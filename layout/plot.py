@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (14, 0), (8, 25), (10, 25)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (30, 0), (126, 0), (14, 0), (8, 25), (10, 25), (126, 25)}
 DETAIL_UM = 60.0
 WIDTH = 1600
 

@@ -91,15 +91,15 @@ def read_window(path, window_s=WINDOW_S):
     return samples
 
 
-def line_amplitudes(samples, frequencies_hz, window_s=WINDOW_S):
-    """Peak amplitudes of the given lines in one uniformly sampled window."""
+def line_phasors(samples, frequencies_hz, window_s=WINDOW_S):
+    """Complex peak amplitudes of the given lines, with phases taken from the window's first sample."""
     samples = np.asarray(samples, dtype=float)
     count = len(samples)
     if count == 0 or not np.all(np.isfinite(samples)):
         raise MeasureError("samples are empty or not finite")
 
     index = np.arange(count)
-    amplitudes = []
+    phasors = []
     for frequency in frequencies_hz:
         cycles = frequency * window_s
         bin_number = round(cycles)
@@ -108,8 +108,13 @@ def line_amplitudes(samples, frequencies_hz, window_s=WINDOW_S):
         if not 0 < bin_number < count / 2:
             raise MeasureError(f"{frequency / 1e9:.6g} GHz is beyond the Nyquist limit of {count} samples")
         phasor = np.sum(samples * np.exp(-2j * np.pi * bin_number * index / count))
-        amplitudes.append(2 * abs(phasor) / count)
-    return np.array(amplitudes)
+        phasors.append(2 * phasor / count)
+    return np.array(phasors)
+
+
+def line_amplitudes(samples, frequencies_hz, window_s=WINDOW_S):
+    """Peak amplitudes of the given lines in one uniformly sampled window."""
+    return np.abs(line_phasors(samples, frequencies_hz, window_s))
 
 
 def power_dbm(amplitude, load_ohm):
@@ -155,6 +160,7 @@ def twotone_figures(on, off, pin_dbm, load_ohm, window_s=WINDOW_S):
         "im3_on_dbm": on["im3"],
         "im3_on_lower_dbm": on["im3_lower"],
         "im3_on_upper_dbm": on["im3_upper"],
+        "im3_imbalance_db": abs(on["im3_lower"] - on["im3_upper"]),
         "fund_off_dbm": off["fund"],
         "im3_off_dbm": off["im3"],
         "oip3_off_dbm": oip3(off),

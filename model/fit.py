@@ -290,7 +290,7 @@ def window_deck(folder, name, pin_dbm, aux, code=HELD_CODE):
 
 # Each state runs a short transient from its operating point, because a failed
 # operating point turns silently into a transient one and currents read wrong.
-NODES = ("vb_main", "vb_aux", "cas", "drain_p", "drain_n", "rep", "rep_fb", "nbias")
+NODES = ("vb_main", "vb_aux", "cas", "drain_p", "drain_n", "rep", "rep_fb")
 STATES = [(code, 1, 1) for code in CODES] + [(HELD_CODE, 0, 1), (HELD_CODE, 0, 0)]
 
 
@@ -363,8 +363,6 @@ def derivative_deck(folder, states):
         f"vcas cas 0 {held['cas']:.6g}",
         f"vrep rep 0 {held['rep']:.6g}",
         f"vrep_fb rep_fb 0 {held['rep_fb']:.6g}",
-        f"vnbias nbias 0 {held['nbias']:.6g}",
-        "xbleed 0 nbias auxmid_p auxmid_n qualinea_bleed",
         "xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas rep rep_fb 0 qualinea_core",
         ".control", "set num_threads=1",
     ]

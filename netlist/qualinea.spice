@@ -7,16 +7,14 @@
 .include qualinea_charge.spice
 .include qualinea_ready.spice
 .include qualinea_match.spice
-.include qualinea_bleed.spice
 
 .subckt qualinea vdd vss rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled
 
-xbias vdd vss iref bias_on cas_on vb_raw vb_main vcas cas pbias nbias icmp qualinea_bias
+xbias vdd vss iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qualinea_bias
 xauxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xcharge vdd vss charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd vss vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux vss qualinea_input
-xbleed vss nbias auxmid_p auxmid_n qualinea_bleed
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep rep_fb vss qualinea_core
 xmatch vdd vss drain_p drain_n rfout_p rfout_n qualinea_match
 
@@ -34,7 +32,5 @@ cw_bias_on bias_on vss 20f
 cw_charge charge vss 15f
 cw_cas_on cas_on vss 10f
 cw_settled settled vss 10f
-cw_auxmid_p auxmid_p vss 15f
-cw_auxmid_n auxmid_n vss 15f
 
 .ends qualinea

@@ -13,8 +13,8 @@ xcrep rep vss cap_cmim w=57u l=57u
 * ladder sink, 14 uA
 xlad_sink tap0 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
-* ladder, 11 mV to the top tap then 3.8 mV a code at tt
-xr7 rep tap7 vss rppd w=2u l=5.6u
+* ladder, 9.2 mV to the top tap then 3.8 mV a code at tt
+xr7 rep tap7 vss rppd w=2u l=4.7u
 xr6 tap7 tap6 vss rppd w=2u l=1.85u
 xr5 tap6 tap5 vss rppd w=2u l=1.85u
 xr4 tap5 tap4 vss rppd w=2u l=1.85u

@@ -1,6 +1,9 @@
-* qualinea main bias: cascode mirror from iref, vb_main filter, vcas and current copies
+* qualinea main bias: current copies, main mirror with a temperature share, vb_main filter, vcas regulator
 
-.subckt qualinea_bias vdd vss iref bias_on cas_on vb_raw vb_main vcas cas pbias nbias icmp
+.subckt qualinea_bias vdd vss iref bias_on cas_on vb_raw vb_main vcas vcas_sense cas pbias nbias icmp
+
+* vcas_sense is the main mirror cascode's gate. The analog top ties it to vcas,
+* and the loop testbench breaks the regulator loop there.
 
 * local inverses of the controls
 xbias_off_p bias_off bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -24,9 +27,19 @@ xnfeed nbias pbias vdd vdd sg13_lv_pmos w=50u l=1u ng=10
 xndiode nbias nbias vss vss sg13_lv_nmos w=16u l=1u ng=4
 xnbias_off nbias bias_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
+* main current, a 0.875 copy of iref into a long PMOS mirror
+* The feed keeps only 0.22 V at 1.08 V, so the mirror is 2 um long to hold its
+* copy within 2 % there. The copy is switched on its drain like xref_copy.
+xmref_copy mref_sw iref vss vss sg13_lv_nmos w=28u l=4u ng=7
+xmref_en pmain bias_on mref_sw vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmpdiode pmain pmain vdd vdd sg13_lv_pmos w=150u l=2u ng=30
+xmpoff pmain bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
 * main mirror diode under its cascode, 163 uA for a 60-finger pair at 9.8 mA
-xmfeed vb_raw pbias vdd vdd sg13_lv_pmos w=310u l=1u ng=62
-xmcas vb_raw vcas mdiode_d vss sg13_lv_nmos w=16u l=0.13u ng=8
+* The cascode runs at the core cascode's current density, so its source
+* stands for the main drains in the vcas regulator.
+xmfeed vb_raw pmain vdd vdd sg13_lv_pmos w=555u l=2u ng=111
+xmcas vb_raw vcas_sense mdiode_d vss sg13_lv_nmos w=14u l=0.13u ng=7
 xmdiode mdiode_d vb_raw vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xraw_off vb_raw bias_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
@@ -35,13 +48,30 @@ xrfilt vb_raw vb_main vss rppd w=0.5u l=9.5u
 xcfilt vb_main vss cap_cmim w=81u l=81u
 xmain_off vb_main bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
-* vcas, cascode Vgs plus 0.55 V, which puts the main drains near 0.49 V at tt
-* The feed is in triode at tt and at every 1.08 V corner, where the target
-* lies above what the feed can reach. A lower target saturates it at tt but
-* costs up to 2 dB of IMD3 improvement, so the drains are kept high.
-xcfeed vcas pbias vdd vdd sg13_lv_pmos w=400u l=1u ng=80
-xcdiode vcas vcas vcas_r vss sg13_lv_nmos w=18u l=0.13u ng=9
-xrcas vcas_r vss vss rppd w=4u l=42u
+* vcas regulator
+* It holds the mirror cascode's source, and with it the main drains, at 0.4 of
+* the supply. The drains sit at the supply through the coils, so the main pair
+* and its cascode keep the same share of the headroom at every corner, which
+* holds the main pair's IM3 residual. A target that did not follow the supply
+* cut the IMD3 improvement at ff_hot from 11 to 4.4 dB.
+xrtop vdd vref vss rppd w=0.5u l=115u
+xrbot vref vref_r vss rppd w=0.5u l=77u
+xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+xvtail vtail pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+xvin_sense vreg_a mdiode_d vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xvin_ref vreg_b vref vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
+xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
+xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=2u l=1u ng=1
+xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
+xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xvsink vcas vreg_b vss vss sg13_lv_nmos w=16u l=1u ng=8
+xva_off vreg_a bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xvb_off vreg_b bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xvg_off vreg_g bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* vcas decoupling, charged while bias_on is high
 xccas vcas vss cap_cmim w=141u l=141u
 xvcas_off vcas bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 

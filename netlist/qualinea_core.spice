@@ -14,7 +14,10 @@ xaux_n auxmid_n aux_n vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 xcas_p drain_p cas mid_p vss sg13_lv_nmos w=800u l=0.13u ng=400
 xcas_n drain_n cas mid_n vss sg13_lv_nmos w=800u l=0.13u ng=400
 
-* auxiliary cascodes, on the same gate line, with their sources brought out for the bleed
+* auxiliary cascodes on the same gate line, sources brought out as test points
+* The source pole of this cascode lags the auxiliary IM3 current by 35 to 40 degrees
+* against the main path, and the main pair's residual needs that lag. With the
+* auxiliary drains on the main cascode source the best improvement was 2.5 dB at tt.
 xauxcas_p drain_p cas auxmid_p vss sg13_lv_nmos w=32u l=0.13u ng=16
 xauxcas_n drain_n cas auxmid_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 

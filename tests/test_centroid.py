@@ -14,8 +14,9 @@ MATCHED = ["main_p", "main_n", "aux_p", "aux_n", "rep"]
 MIRROR_TOLERANCE_UM = 0.01
 
 LAYERS = {"poly": (5, 0), "activ": (1, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0)}
-TEXTS = {"metal1": (8, 25), "metal2": (10, 25)}
+          "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0),
+          "via4": (66, 0), "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0)}
+TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "topmetal1": (126, 25)}
 
 
 def gate_nets(netlist=NETLIST):
@@ -42,7 +43,8 @@ def fingers_from_gds(path, netlist=NETLIST):
     top = layout.top_cell()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layer = {name: extractor.make_layer(layout.layer(*number), name) for name, number in LAYERS.items()}
-    chain = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3"]
+    chain = ["poly", "cont", "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4", "via4", "metal5",
+             "topvia1", "topmetal1"]
     for lower, upper in zip(chain, chain[1:]):
         extractor.connect(layer[lower])
         extractor.connect(layer[lower], layer[upper])

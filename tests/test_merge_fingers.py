@@ -85,3 +85,52 @@ def test_missing_file_fails(tmp_path):
     assert done.returncode != 0
     assert "not found" in done.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_source_return_is_added_per_gate():
+    text, _, after = merge_fingers.merge(CASE.read_text(), 0.25, ["g", "g2"], "s")
+    assert after == 2
+    merged = devices(text)
+    assert set(merged) == {("d", "g", "s_return_g"), ("d", "g2", "s_return_g2")}
+    assert "Rreturn_g s_return_g s 0.25" in text
+    assert "Rreturn_g2 s_return_g2 s 0.25" in text
+    # the bulk stays on its own net
+    assert all(line.split()[4] == "b" for line in text.splitlines() if line.startswith("xm"))
+    assert text.rstrip().endswith(".ends pair")
+
+
+def test_source_return_leaves_other_gates_alone():
+    text, _, _ = merge_fingers.merge(CASE.read_text(), 0.5, ["g2"], "s")
+    assert set(devices(text)) == {("d", "g", "s"), ("d", "g2", "s_return_g2")}
+    assert text.count("Rreturn_") == 1
+    assert "Rreturn_g2 s_return_g2 s 0.5" in text
+
+
+@pytest.mark.parametrize("ohm, gates, net, message", [
+    (0.25, ["g", "gate_x"], "s", "no device has its gate on gate_x"),
+    (0.25, ["g"], "vss", "no terminal on vss"),
+    (0.0, ["g"], "s", "above 0"),
+    (-0.25, ["g"], "s", "above 0"),
+    (0.25, [], "s", "above 0"),
+])
+def test_bad_source_return_fails(ohm, gates, net, message):
+    with pytest.raises(merge_fingers.MergeError, match=message):
+        merge_fingers.merge(CASE.read_text(), ohm, gates, net)
+
+
+def test_command_line_writes_the_return_header(tmp_path):
+    out = tmp_path / "merged.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--return-ohm", "0.2", "--return-gates", "g,g2", "--return-net", "s",
+                           str(CASE), str(out)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    header = out.read_text().splitlines()[:2]
+    assert "hand-calculated" in header[1] and "not extracted" in header[1]
+    assert "0.2 ohm" in header[1]
+
+
+def test_command_line_rejects_a_garbled_return(tmp_path):
+    out = tmp_path / "merged.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), "--return-ohm", "0.2x", "--return-gates", "g", str(CASE), str(out)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not out.exists()

@@ -149,6 +149,15 @@ def test_worse_im3_is_used(lower, upper):
     assert tones.oip3(powers) == pytest.approx(dbm(0.1) + (dbm(0.1) - dbm(3e-3)) / 2, abs=1e-6)
 
 
+@pytest.mark.parametrize("lower, upper", [(3e-3, 1e-3), (1e-3, 3e-3)])
+def test_im3_imbalance_in_both_orders(lower, upper, tmp_path):
+    on = lines(0.1, lower, upper)
+    off = lines(0.1, 10 * lower, 10 * upper)
+    figures = tones.twotone_figures(on, off, -25, LOAD_OHM)
+    assert figures["im3_imbalance_db"] == pytest.approx(20 * math.log10(3), abs=1e-6)
+    assert figures["imd3_improvement_db"] == pytest.approx(20, abs=1e-6)
+
+
 def test_line_amplitudes_are_exact():
     amplitudes = tones.line_amplitudes(lines(0.2, 0.01, 0.02) + 0.5, [2.35e9, 2.45e9, 2.25e9, 2.55e9])
     assert amplitudes == pytest.approx([0.2, 0.2, 0.01, 0.02], abs=1e-12)
