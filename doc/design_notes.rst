@@ -1,20 +1,77 @@
 Design notes
 ============
 
-The auxiliary pair cancels the main pair's third-order term only near one auxiliary current density, and that density must hold over process, supply and temperature with one trim code chosen at tt. These notes explain how the bias holds it, how the two-tone figures are made trustworthy, and what it costs to check in CI.
+The auxiliary pair cancels the main pair's third-order term only where its own IM3 current reaches the output with the main residual's magnitude and the opposite phase, and that must hold over process, supply and temperature with one trim code chosen at tt. These notes explain how the main bias and the auxiliary bias hold it, what the auxiliary path does to the phase, how the two-tone figures are made trustworthy, and what it costs to check in CI. The wiring of the drawn core is on its own page (Core wiring).
+
+Main bias and vcas
+------------------
+
+The main current is a fixed copy of iref. A 0.875 copy of the reference diode feeds a PMOS mirror of 2 um length, which multiplies it by 3.7 into the main mirror diode (about 162 uA, for 10.2 mA in each 120 um main device at tt). The long mirror keeps its copy within 2 % with the 0.22 V that its output has at 1.08 V. A share of the current that rises with temperature was tried and dropped (Design failures, Temperature share of the main current), so the gain at ss 1.08 V 85 C is held by the current alone and reaches about 10.7 dB on the extracted core, short of the 11 dB we aimed at.
+
+vcas comes from a regulator. A PMOS-input OTA compares the source of the main mirror's cascode (mdiode_d) with vref and drives a PMOS pass device from vdd, which may sit in triode, against an NMOS sink. The mirror's cascode runs at the core cascode's current density, so its source stands for the main drains (mid_p, mid_n), which follow it within 10 to 30 mV. vref is 0.4 of the supply from an rppd divider. The main drains sit at the supply through the coils, so this keeps the split of the drain headroom between the main device and its cascode the same at every corner, and the main pair's IM3 residual with it. A target that did not follow the supply cut the improvement at ff_hot from 11 to 4.4 dB (Design failures). The main drains sit at 0.38 to 0.56 V over the corners and crossings (Operating point), so the main pair keeps 100 mV or more of margin. The row ``vcas_loop_stability`` reads the regulator's phase margin by Middlebrook injection at the mirror cascode's gate. At 1.08 V and cold the target lies above what the pass device can reach, the pass device sits in triode, the loop gain falls below unity and vcas sits near vdd. The testbench then prints 180 degrees, since a loop whose gain never reaches unity cannot ring.
+
+The divider's foot is switched by bias_on, so it draws nothing in power-down. The row ``bias_startup`` ramps the supply of the bias blocks in 10 ns and in 10 us and checks the main mirror current 2 us later.
 
 Auxiliary bias
 --------------
 
-On the first circuit, a sweep of vb_aux from a forced source (a copy of the converged two-tone deck, run outside the benches) put the best auxiliary density between 0.8 and 1.0 uA/um at every corner and crossing. The best density hardly moves, so the bias only has to copy a current density onto the auxiliary pair, with a small offset that the trim code sets.
+On the first circuit, a sweep of vb_aux from a forced source (a copy of the converged two-tone deck, run outside the benches) put the best auxiliary density between 0.8 and 1.0 uA/um at every corner and crossing. The bias copies a current density onto the auxiliary pair, with a small offset that the trim code sets.
 
-The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode on the cascode gate line at nearly the auxiliary cascode's density. A PMOS feed drives its cascode drain (rep_fb), and a level-shift rppd drops 0.33 V from rep_fb to the replica gate (rep), so the replica is diode connected around its cascode and the cascode stays saturated. The ladder hangs from rep and carries 14 uA to its sink, which also sets the drop across the level shift. The taps sit 11 to 38 mV below rep, and each code moves vb_aux by 3.9 mV, or about 8 % of auxiliary current, at tt.
+The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode whose gate is on vcas through its own core pin (cas_rep). A PMOS feed drives its cascode drain (rep_fb), and a level-shift rppd drops 0.33 V from rep_fb to the replica gate (rep), so the replica is diode connected around its cascode. The ladder hangs from rep and carries 14 uA to its sink, which also sets the drop across the level shift. The taps sit 9 to 36 mV below rep, and each code moves vb_aux by 3.8 mV, or about 8 % of auxiliary current, at tt. The top offset was cut from 11 to 9.2 mV in this release, half a code, because the new main bias had moved the tt optimum to between codes 4 and 5.
 
-During the fast-charge phase the ramp of vb_main pushes charge into vb_aux through the auxiliary coupling capacitors. That current is larger than the ladder current, so it reverses the current in the level shift, pulls the replica out of saturation and leaves vb_aux over 100 mV high when charge falls. It returns with a time constant near 90 ns, set by the vb_aux filter and the tap selector, so ready waits ten clock cycles after cas_on rather than four. A ladder current four times larger kept the replica in its loop but made the return slower at ss_cold, and was not kept.
+Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. Its cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
 
-The offset changes the density by exp(-offset/nVt), so a fixed offset gives slightly less auxiliary current in the cold and slightly more in the heat. That is the direction that the main pair needs, and at 23 mV (code 4) it amounts to about -18 % at -40 C and +12 % at 85 C for a slope factor of 1.3.
+The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the loop. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source and reads the phase margin at every corner.
 
-The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the loop. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source (Middlebrook's injection) and reads the phase margin at every corner.
+The auxiliary path as a phasor
+------------------------------
+
+The IM3 that reaches the load is a phasor, and the auxiliary pair cancels the main one only where its contribution has the same magnitude and the opposite phase. The phasor study (``make phasor``, the Auxiliary path phasors page) reads both from the two-tone windows at every corner and crossing: the main path alone is the aux-off window, and the auxiliary contribution is the aux-on window less the aux-off one, each referred to the tones' phases. With full cancellation the two sit 180 degrees apart at equal magnitude.
+
+At tt and the held code the main residual is about -82 dBm at -166 degrees, and the auxiliary contribution about -83 dBm at +3 degrees, 169 degrees apart. An AC current injected at the auxiliary drains reaches the load with 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 at about 130 degrees from the main residual. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs in weak inversion at about 8 uA/um, so its source voltage is a logarithm of its current, and its source capacitance turns the third-order part of that logarithm into an IM3 current of about omega C v^3/(3 (n Ut)^2), where v is the auxiliary gate's RF amplitude. That share does not depend on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual.
+
+We found this by trying to pin the phase of the auxiliary path, which the second-release plan proposed. Copies of the two-tone window deck, run outside the benches on the circuit of commit 5a0fd34, gave these improvements at code 4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Auxiliary path
+     - tt
+     - ff 1.08 V 85 C
+     - Auxiliary contribution at tt
+   * - 32 um cascode, as built
+     - 11.5 dB
+     - 3.7 dB
+     - -82.8 dBm, +3 degrees
+   * - bleed of 125 uA a side at the cascode source
+     - 4.7 dB
+     - 1.0 dB
+     - -87.4 dBm, -12 degrees
+   * - bleed of 500 uA a side
+     - 1.8 dB
+     - 0.1 dB
+     - -89.3 dBm, -32 degrees
+   * - 0.25 pF cap_cmim at the cascode source
+     - -0.2 dB
+     - 1.4 dB
+     - -81.4 dBm, -43 degrees
+   * - 64 um cascode
+     - 13.3 dB
+     - 4.1 dB
+     - -83.1 dBm, +11 degrees
+   * - 64 um cascode, replica cascode at its density
+     - 11.0 dB
+     - 4.1 dB
+     - -82.9 dBm, +4 degrees
+
+A bleed does hold the path's phase (4 degrees over the eight codes at 500 uA, against 18 degrees without), but it linearises the cascode, removes its share and leaves the gm3 share 6 to 7 dB too small and about 50 degrees behind. A capacitor turns the contribution the wrong way. The wider cascode helps at tt and ff 1.08 V 85 C, but its replica must follow it, and with the replica at the new density ff_hot fell to 5.5 dB and ss 1.32 V -40 C to 3.1 dB. So the auxiliary path stays as built (Design failures gives the details), and the phase of the cancellation is set by the cascode's size and current density, which the replica copies.
+
+What limits the design is ff 1.08 V 85 C. There the auxiliary contribution has about the right phase but is 6 to 7 dB too small, because the main residual grows by about 4 dB at 1.08 V against 1.32 V at the same process and temperature, while the auxiliary contribution does not. Raising or lowering the main drains by 80 mV at that crossing made it worse (1.7 and 3.4 dB against 3.7 dB), so the residual is set by the total headroom and not by its split. The improvement there stays near 3.6 dB, and the 6 dB row is open.
+
+.. image:: plots/phasor.png
+   :width: 80 %
+
+The study also prints the DC third difference of a replica slice of the core, with the gate offsets scaled like the gates' RF coupling. On every condition of the study it keeps its sign over the eight codes, so a DC sensor would find no null to servo to. A closed loop on the auxiliary bias would need an RF sensor.
 
 Two-tone step convergence
 -------------------------

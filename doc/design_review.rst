@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 40 come from a review of the drawn core and from a review of the plan for the second release. Rows 36 to 40 are repaired in the next release, and the rows name what will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,68 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - serious
      - The sequencer gates ready with the synchronised settled.
      - Row ``sequencer_bench`` (the sequence with settled never rising), with the fault tests/faults/seq_ready_ignores_settled.patch.
+   * - 28
+     - The cancellation rests on a phase that nobody designed: a current injected at the auxiliary drains reaches the output with 0.73 to 0.77 of the magnitude and 141 to 147 degrees of phase, against 0.97 and 175 degrees from the main drains, and that lag moves with the code. At ff 1.08 V 85 C no code gives more than 4.05 dB of improvement.
+     - serious
+     - The phasor study shows that most of the auxiliary contribution is made by the auxiliary cascode's own weak-inversion nonlinearity at its source capacitance, which leads the gm3 share by about 60 degrees and does not depend on the auxiliary current. A bleed (which pins the phase) and a pole capacitor both made the cancellation worse, and a wider cascode helped only with its replica left behind, so the path stays as drawn (Design notes, The auxiliary path as a phasor). The vcas regulator keeps the split of the drain headroom, which holds the main residual over supply. ff 1.08 V 85 C stays near 3.6 dB, and the 6 dB target there is open.
+     - ``make phasor``; rows ``imd3_improvement_design`` (6 dB at the three corners and four crossings, open at two crossings); ``make trim-track``.
+   * - 29
+     - Mismatch at the worst crossing is one sample from failing: four samples at ff 1.08 V 85 C with the held code gave 3.07 to 4.22 dB, and CI ran samples only at ss_cold and ff_hot.
+     - serious
+     - A mismatch row at that crossing, in CI with 4 samples and in the phasor study with 8.
+     - Row ``imd3_improvement_mismatch_low_supply_hot``; ``make phasor``.
+   * - 30
+     - A DC gm3 sensor cannot find the RF null: fitted at tt, it predicts 10.9 dB at ff 1.08 V 85 C where the two-tone gives 3.6 dB, and the opposite direction of code at ff 1.32 V -40 C.
+     - moderate
+     - No closed loop is built. The phasor study prints the DC third difference of a replica slice of the core next to the RF improvement at every condition.
+     - ``make phasor`` (Auxiliary path phasors page).
+   * - 31
+     - The main pair's return is a 0.6 um Metal1 ring with one vss pin and no via, about 14 mA/um; 4.75 ohm of it takes core_gm from 51.6 to 40.7 mS, and the capacitance-only extraction cannot see it.
+     - serious
+     - A vss bus on Metal3 to TopMetal1 over the source columns, with via arrays and four pins, every core wire sized against the kit's current limits, and a return of 0.20 ohm a side at 85 C by hand. That value is placed at the main sources of the extracted netlist, because Magic's RC extraction reads 0.92 ohm through an artefact of its via merging.
+     - Core wiring page; row ``core_gm`` with both halves conducting; every row on the extracted core, the gain rows at 1.08 V and 85 C among them.
+   * - 32
+     - The replica loop is open during the fast charge: the replica cascode's gate is on cas, at vss until cas_on, so vb_aux ends the charge 131 mV high.
+     - moderate
+     - The replica cascode's gate is on vcas through its own core pin (cas_rep), and vcas is charged while bias_on is high.
+     - Rows ``ready_settled`` and ``wakeup_drift`` on the wake-up bench.
+   * - 33
+     - Gain at ss 1.08 V 85 C has 0.65 dB of margin, because the main current is a constant copy of iref and the mirror feed loses about 10 % at 1.08 V.
+     - moderate
+     - A 2 um long PMOS mirror with room at 1.08 V and a main current 4 % higher at tt. A share that rises with temperature was tried and dropped, because the rppd corner takes its rise back at ss and it moved the cold crossings' cancellation (Design failures). The gain there is about 10.7 dB, short of the 11 dB aim.
+     - Rows ``gain_low_supply_hot`` at ss_cold and ff_hot.
+   * - 34
+     - Lowering vcas to saturate its feed puts the main pair in triode at ss 1.08 V 85 C.
+     - serious
+     - vcas comes from a regulator whose pass device may sit in triode, which holds the main drains at 0.4 of the supply. The main pair keeps 100 mV or more of margin at every corner and crossing.
+     - ``make op`` (Operating point page); row ``vcas_loop_stability``; row ``bias_startup``.
+   * - 35
+     - A capacitor alone at the auxiliary cascode source leaves the phase moving with the code, about 0.28 degrees per % of gm.
+     - moderate
+     - Measured, and the premise is corrected: a bleed does hold the phase, but the cascode's own nonlinearity, which the bleed removes, is what cancels. Neither is used.
+     - Design notes, The auxiliary path as a phasor; Design failures.
+   * - 36
+     - The tap selector's NMOS passes are nearly off at ss_cold (15.6 kohm, 260 ns to settle).
+     - moderate
+     - One-level one-hot selector with passes four times wider, in the next release.
+     - ``make op`` and a row on vb_aux at the ready edge, next release.
+   * - 37
+     - The ready comparator decides nothing: its inputs are shorted by the charge switches, and ready comes from the counter at 650 ns at every corner.
+     - moderate
+     - settled stays on vb_main, and a wake-up row on vb_aux at the ready edge is added, in the next release.
+     - That row, next release.
+   * - 38
+     - The model's per-code terms come from DC sweeps and rank the codes the wrong way (3.39 dB off at code 0).
+     - serious
+     - Per-code terms fitted from two-tone windows at codes 0, 4 and 7, in the next release.
+     - A model agreement row at an end code, next release.
+   * - 39
+     - Transmission gates cannot replace the tap selector's NMOS passes, because the lv thresholds add up to about 1.2 V at ss and -40 C.
+     - serious
+     - NMOS passes, as row 36.
+     - As row 36.
+   * - 40
+     - A comparator on vb_aux has no input range (0.37 to 0.47 V) and never fires with aux_en low.
+     - serious
+     - The comparator stays on vb_main, as row 37.
+     - As row 37.

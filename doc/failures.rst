@@ -97,3 +97,58 @@ Bias time constants from a log fit
 ----------------------------------
 
 vb_raw overshoots to about 1.0 V before it settles at 0.78 V, and vb_aux overshoots when the cascode comes on, so a log-linear fit of the settling gave 57 ns or 100 ns for nearly equal waveforms. model/settle_fit.py now takes each time constant from the 20 % and 80 % crossings of the final value, which repeat within 0.1 %.
+
+Bleed at the auxiliary cascode source
+-------------------------------------
+
+To keep the phase of the auxiliary path from following the trim code, we sank a fixed bleed current from each auxiliary cascode source, so that the cascode's gm would be set by the bleed and not by the auxiliary current. An AC injection confirmed the intent: with 500 uA a side the phase of the auxiliary path moved by 4 degrees over the eight codes instead of 18. The cancellation went with it. The IMD3 improvement at code 4 fell from 11.5 to 4.7, 3.0 and 1.8 dB at tt for 125, 250 and 500 uA of bleed, and from 3.7 to 1.0, 0.5 and 0.1 dB at ff 1.08 V 85 C. The phasors show why. The auxiliary IM3 at the output is mostly made by the auxiliary cascode itself, which runs in weak inversion, so its source voltage is a logarithm of its current, and the source capacitance turns the third-order part of that logarithm into an IM3 current. The bleed linearises the cascode and removes that share, and what is left, the auxiliary pair's own gm3, is 6 to 7 dB too small and lags the needed phase by about 50 degrees. The bleed was taken out.
+
+Pole capacitor at the auxiliary cascode source
+----------------------------------------------
+
+A cap_cmim of about 0.25 or 0.5 pF from each auxiliary cascode source to vss rotated the auxiliary IM3 by 40 to 70 degrees further behind the main residual, and the improvement at code 4 fell to -0.2 and -2.3 dB at tt. The auxiliary contribution needs less lag, not more, so no capacitor was kept.
+
+Wider auxiliary cascode with its replica
+----------------------------------------
+
+A 64 um auxiliary cascode turned the auxiliary IM3 about 9 degrees further ahead, which raised the improvement at code 4 from 11.5 to 13.3 dB at tt and from 3.7 to 4.1 dB at ff 1.08 V 85 C. The replica cascode then had to follow the new density (12 um), and with it the improvement fell to 5.5 dB at ff_hot and 3.1 dB at ss 1.32 V -40 C, because the replica's drain no longer sat where the auxiliary drain sits. A 16 um cascode lost at every condition (5.8 dB at tt). The cascode stays at 32 um.
+
+Temperature share of the main current
+-------------------------------------
+
+A weak-inversion beta multiplier on rppd added a share to the main current that rose by about 60 % from -40 to 85 C. At ss the rppd corner (wcs) takes most of that rise back, so the main current at ss 1.08 V 85 C grew by only 0.6 %, and the gain by 0.14 dB on the schematic. At the cold crossings the current fell instead (by 7 % at ss_cold and 6 % at ss 1.32 V -40 C), which moved the main pair's IM3 residual and took the IMD3 improvement at ss 1.32 V -40 C from 6.4 to 2.7 dB at the held code. A first cut with 1 um copies had also lost 26 % of the current at ss_cold, because the copies sat in moderate inversion at another drain voltage than their diodes. The share was taken out. The main current is again a fixed copy of iref, now 0.875 of it into a 2 um long PMOS mirror that holds its copy within 2 % at 1.08 V, and it runs 4 % higher at tt than before, so the gain at ss 1.08 V 85 C reaches 10.7 dB.
+
+vcas target that did not follow the supply
+------------------------------------------
+
+The first vcas regulator held the main drains at a reference made of an NMOS diode and an rppd on a copy of iref, 0.48 V at tt and lower at ff and hot, so that the replica cascode stayed saturated. It met every saturation margin, but the main drains fell from 0.54 to 0.42 V at ff_hot, and the IMD3 improvement there from 10 to 4.4 dB. A plain rppd reference (0.50 V) lifted ff_hot to 7.4 dB but took ff 1.08 V 85 C from 3.6 to 2.5 dB, under its 3 dB row. The IM3 residual of the main pair depends on how the drain headroom is shared between the main device and its cascode, and that headroom scales with the supply, since the drains sit at the supply through the coils. The regulator now holds the drains at 0.4 of the supply through an rppd divider, which gives 11.0 dB at ff_hot and 3.6 dB at ff 1.08 V 85 C. Two margins stay under 50 mV at ff_hot (the open items give them).
+
+vcas regulator tail in triode
+-----------------------------
+
+The regulator's PMOS-input tail had -3 mV of margin at ss 1.08 V 85 C and 18 mV at ss_cold, because the input pair sits near 0.4 V and needs its VSG at the lowest supply. The pair was widened to 80 um, which leaves 64 mV or more.
+
+Cascode dummies on the output node
+----------------------------------
+
+Dummies at the ends of the cascode rows have to sit on the end column's net (drain_p or drain_n), since a dummy on vss would be a real device between the output and vss. They passed DRC and LVS, but Magic gave one dummy per output the whole output node's diffusion (240 um2 and 2.3 mm of perimeter) as its source junction. In the two-tone bench at tt the gain fell from 12.3 to 11.2 dB, and the gain row at tt 1.08 V 85 C failed. The cascode rows have no dummies (Core wiring).
+
+Drain straps and K
+------------------
+
+The first redrawn core strapped the main drains every 5 um and ran Metal4 along the whole output bus. That raised the coupling from each output to its cascode source from 101 to 120 fF, and K fell to 1.83 at ss_cold. With straps every 10 um and Metal4 only at the landings the coupling is 105 fF and K stays at 2.7 or more.
+
+Extraction overwritten by its own merge
+---------------------------------------
+
+Once the core's configuration named the merged netlist as its extraction, ``signoff extract`` copied that netlist back over Magic's output, and the merge then failed on a netlist that had no finger left to merge. The configuration now takes the path from a [vars] entry that the Makefile's extract rule sets.
+
+DC slice that would not converge
+--------------------------------
+
+The phasor study's DC slice first held a copy of the core at fixed running voltages. Its operating point failed at 8 of 36 points, and a ramp from zero failed at its second point. The copy's pins now follow the driver's nets through unity VCVS, so both solve together. The third difference of 8.5 mA is a fraction of a microampere, and values passed through ``set`` keep only six digits, so all five points of a difference are taken from one ``dc`` sweep and differenced as vectors, at reltol 1e-8.
+
+Missing tone read as a tone
+---------------------------
+
+A window without one of its tones still gives a DFT bin of about 1e-18 there, so a check for a zero fundamental never fired. The phasor reader now requires each fundamental to lie above both IM3 lines.

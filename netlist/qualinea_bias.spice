@@ -58,14 +58,18 @@ xrtop vdd vref vss rppd w=0.5u l=115u
 xrbot vref vref_r vss rppd w=0.5u l=77u
 xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-xvtail vtail pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+* The pass device is 16 times its diode, so the amplifier's 40 uA tail can
+* slew the 30 pF of vcas by 1 V in about 50 ns. At 160 uA vcas lagged the
+* fast charge, the starved mirror diode drove vb_main 0.2 V high, and the
+* kick left vb_aux 70 mV high at 1.5 us at ss_cold.
+xvtail vtail pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 xvin_sense vreg_a mdiode_d vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xvin_ref vreg_b vref vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
 xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=2u l=1u ng=1
 xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
 xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
 xvsink vcas vreg_b vss vss sg13_lv_nmos w=16u l=1u ng=8
 xva_off vreg_a bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvb_off vreg_b bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
