@@ -28,7 +28,55 @@ The auxiliary path as a phasor
 
 The IM3 that reaches the load is a phasor, and the auxiliary pair cancels the main one only where its contribution has the same magnitude and the opposite phase. The phasor study (``make phasor``, the Auxiliary path phasors page) reads both from the two-tone windows at every corner and crossing: the main path alone is the aux-off window, and the auxiliary contribution is the aux-on window less the aux-off one, each referred to the tones' phases. With full cancellation the two sit 180 degrees apart at equal magnitude.
 
-At tt and the held code the main residual is about -82 dBm at -166 degrees, and the auxiliary contribution about -83 dBm at +3 degrees, 169 degrees apart. An AC current injected at the auxiliary drains reaches the load with 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 at about 130 degrees from the main residual. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs in weak inversion at about 8 uA/um, so its source voltage is a logarithm of its current, and its source capacitance turns the third-order part of that logarithm into an IM3 current of about omega C v^3/(3 (n Ut)^2), where v is the auxiliary gate's RF amplitude. That share does not depend on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual.
+At tt and the held code the main residual's lower product is -81.5 dBm at -166 degrees, and the auxiliary contribution -82.9 dBm, 1.4 dB smaller and 10 degrees behind the opposite phase. An AC current injected at the auxiliary drains reaches the load with about 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 about 50 degrees from the opposite phase. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs in weak inversion at about 8 uA/um, so its source voltage is a logarithm of its current, and its source capacitance turns the third-order part of that logarithm into an IM3 current of about omega C v^3/(3 (n Ut)^2), where v is the auxiliary gate's RF amplitude. That share does not depend on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual. Going up in code, the contribution shrinks (the auxiliary pair sits past its gm3 peak) and turns ahead, so each condition's codes lie on a short arc (the plot below).
+
+The study on this circuit (``make phasor`` on commit c004f12, except that the vcas regulator then had a quarter of its present slew current, which does not move its operating point) gives these improvements:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code 0
+     - Code 4 (held)
+     - Code 7
+     - Contribution at code 4, against the opposite of the main residual
+   * - tt
+     - 6.5 dB
+     - 10.7 dB
+     - 7.5 dB
+     - -1.4 dB, -10 degrees
+   * - ss_cold
+     - 3.2 dB
+     - 10.4 dB
+     - 8.7 dB
+     - -1.2 dB, -13 degrees
+   * - ff_hot
+     - 8.6 dB
+     - 10.8 dB
+     - 7.4 dB
+     - -1.9 dB, -2 degrees
+   * - ss 1.08 V 85 C
+     - 5.8 dB
+     - 10.4 dB
+     - 9.0 dB
+     - -2.2 dB, -8 degrees
+   * - ff 1.32 V -40 C
+     - 4.5 dB
+     - 6.7 dB
+     - 3.0 dB
+     - -2.6 dB, -23 degrees
+   * - ff 1.08 V 85 C
+     - 3.7 dB
+     - 3.5 dB
+     - 2.5 dB
+     - -7.9 dB, -17 degrees
+   * - ss 1.32 V -40 C
+     - -1.8 dB
+     - 6.1 dB
+     - 17.2 dB
+     - +3.0 dB, -15 degrees
+
+The figures are those of the lower product. The Auxiliary path phasors page has both products, the drain-to-output transfers, the DC slice and the 8 mismatch samples at ff 1.08 V 85 C (2.94 to 4.28 dB).
 
 We found this by trying to pin the phase of the auxiliary path, which the second-release plan proposed. Copies of the two-tone window deck, run outside the benches on the circuit of commit 5a0fd34, gave these improvements at code 4:
 
@@ -66,7 +114,7 @@ We found this by trying to pin the phase of the auxiliary path, which the second
 
 A bleed does hold the path's phase (4 degrees over the eight codes at 500 uA, against 18 degrees without), but it linearises the cascode, removes its share and leaves the gm3 share 6 to 7 dB too small and about 50 degrees behind. A capacitor turns the contribution the wrong way. The wider cascode helps at tt and ff 1.08 V 85 C, but its replica must follow it, and with the replica at the new density ff_hot fell to 5.5 dB and ss 1.32 V -40 C to 3.1 dB. So the auxiliary path stays as built (Design failures gives the details), and the phase of the cancellation is set by the cascode's size and current density, which the replica copies.
 
-What limits the design is ff 1.08 V 85 C. There the auxiliary contribution has about the right phase but is 6 to 7 dB too small, because the main residual grows by about 4 dB at 1.08 V against 1.32 V at the same process and temperature, while the auxiliary contribution does not. Raising or lowering the main drains by 80 mV at that crossing made it worse (1.7 and 3.4 dB against 3.7 dB), so the residual is set by the total headroom and not by its split. The improvement there stays near 3.6 dB, and the 6 dB row is open.
+What limits the design is ff 1.08 V 85 C. There the auxiliary contribution is 17 degrees behind but, more to the point, 8 dB too small, because the main residual grows by about 4 dB at 1.08 V against 1.32 V at the same process and temperature, while the auxiliary contribution does not. Raising or lowering the main drains by 80 mV at that crossing made it worse (1.7 and 3.4 dB against 3.7 dB in the copies of the window deck), so the residual is set by the total headroom and not by its split. The improvement there stays near 3.5 dB, and the 6 dB row is open. At ss 1.32 V -40 C the contribution is 3 dB too large at the held code, and code 7 would give 17 dB, which is the tracking error of the replica (Trim tracking).
 
 .. image:: plots/phasor.png
    :width: 80 %

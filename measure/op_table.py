@@ -23,6 +23,21 @@ class TableError(Exception):
     pass
 
 
+def parse_figure(path, number, line):
+    """Name and value of one 'name = number' line, which must parse."""
+    match = FIGURE.match(line)
+    if not match:
+        raise TableError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}")
+    name, text = match.groups()
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{path}:{number}: unparsed value in {line.strip()[:80]!r}") from None
+    if not math.isfinite(value):
+        raise TableError(f"{path}:{number}: {name} is not finite")
+    return name, value
+
+
 def read_log(path):
     """Figures printed by one op run, by name, in the order printed."""
     path = Path(path)
@@ -38,17 +53,7 @@ def read_log(path):
             # ngspice prints much else, but a line that starts like a figure must parse
             if not KNOWN_NAME.match(line):
                 continue
-            match = FIGURE.match(line)
-            if not match:
-                raise TableError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}")
-
-            name, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{path}:{number}: unparsed value in {line.strip()[:80]!r}") from None
-            if not math.isfinite(value):
-                raise TableError(f"{path}:{number}: {name} is not finite")
+            name, value = parse_figure(path, number, line)
             if name in figures:
                 raise TableError(f"{path}:{number}: {name} printed twice")
             figures[name] = value

@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from op_table import TableError, list_table, parse_condition, read_title
+from op_table import TableError, list_table, parse_condition, parse_figure, read_title
 
 CODES = (0, 4, 7)
 SLICE_CODES = tuple(range(8))
@@ -15,25 +15,10 @@ PRODUCTS = ("low", "high")
 FREQUENCIES = ("2250mhz", "2400mhz", "2550mhz")
 LOAD_OHM = 100.0
 
-FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 DECK_FIGURE = re.compile(r"^\s*(transfer_|gate_ratio_|dc_third_ua_)")
 FAILURE = re.compile(r"^\s*error:", re.IGNORECASE)
 HELD = re.compile(r"^\.param\s+trim_held\s*=\s*(\d+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
-
-
-def parse_figure(path, number, line):
-    match = FIGURE.match(line)
-    if not match:
-        raise TableError(f"{path}:{number}: unparsed line {line.strip()[:80]!r}")
-    name, text = match.groups()
-    try:
-        value = float(text)
-    except ValueError:
-        raise TableError(f"{path}:{number}: unparsed value in {line.strip()[:80]!r}") from None
-    if not math.isfinite(value):
-        raise TableError(f"{path}:{number}: {name} is not finite")
-    return name, value
 
 
 def read_figures(run):

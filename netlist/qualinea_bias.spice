@@ -70,7 +70,7 @@ xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=2u l=1u ng=1
 xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
 xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
-xvsink vcas vreg_b vss vss sg13_lv_nmos w=16u l=1u ng=8
+xvsink vcas vreg_b vss vss sg13_lv_nmos w=32u l=1u ng=16
 xva_off vreg_a bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvb_off vreg_b bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvg_off vreg_g bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

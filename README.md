@@ -105,7 +105,8 @@ Both build the sequencer, draw the matched core (`make layout`) and extract it (
 |---|---|
 | `make op` | operating point and saturation margins at the three corners and four crossings, written to the Operating point page |
 | `make crossings` | twotone, sparam, shutdown and wakeup at the four crossings and with typical transistors against worst and best passives, written to the Crossings page (run it with `make -j 2`) |
-| `make trim-track` | the trim search at every corner and crossing, to record the code that an unheld search picks |
+| `make trim-track` | the trim search at the three corners and six crossings, to record the code that an unheld search picks (run it with `make -j 3`) |
+| `make phasor` | the IM3 phasors of the main path and the auxiliary contribution at codes 0, 4 and 7, the drain-to-output transfers and the DC slice at the corners and crossings, and 8 mismatch samples at ff 1.08 V 85 C, written to the Auxiliary path phasors page (run it with `make -j 3`) |
 | `make step-study` | two-tone IM3 at three steps with gear and trapezoidal integration |
 | `make trim-sweep` | auxiliary bias and gm3 at the eight codes at tt |
 | `make model-corners` | the model bench at tt, ss_cold and ff_hot, for the datasheet's power and trim plots |
@@ -120,4 +121,4 @@ The signoff faults check plants four slips, each a patch in tests/faults: the vb
 
 ## Documents
 
-The documents are in doc/: the Datasheet, Design review (faults found in the plan and the first circuit, their fixes and the runs that cover them), Design notes (the auxiliary bias, step convergence, trim tracking and the CI budget), Design failures, Operating point, Crossings and Power-down levels.
+The documents are in doc/: the Datasheet, Design review (faults found in the plan, the first circuit and the drawn core, their fixes and the runs that cover them), Design notes (the main bias and vcas, the auxiliary bias, the auxiliary path as a phasor, step convergence, trim tracking and the CI budget), Core wiring (the return, the electromigration table and the hand budget of the source resistance), Auxiliary path phasors, Design failures, Operating point, Crossings and Power-down levels.
