@@ -107,24 +107,17 @@ $(addprefix crossings-,$(CROSSINGS_RUNS)): crossings-%: setup rtl extract
 	-$(CROSSINGS_SIM) $(crossings_$*) $(CROSSINGS_BENCHES) --out $(BUILD)/crossings/$*
 
 # Code that an unheld search picks at each corner and crossing
-# Run with make -j 3, one condition a core. A searched code away from the held one
-# misses trim_agreement and makes signoff sim exit non-zero, so every condition goes on.
+# Each corner's run also takes the crossing rows at that corner, so three runs
+# cover the nine conditions. Run with make -j 3, one corner a core. A searched
+# code away from the held one misses trim_agreement and makes signoff sim exit
+# non-zero, so every corner goes on.
 TRACK_SIM := signoff sim signoff/qualinea.toml twotone --samples 0 --at trim_search=1 -j 1
-TRACK_RUNS := tt ss_cold ff_hot tt_1v08_85c tt_1v32_m40c ss_1v08_85c ff_1v32_m40c ff_1v08_85c ss_1v32_m40c
-track_tt := --corner tt
-track_ss_cold := --corner ss_cold
-track_ff_hot := --corner ff_hot
-track_tt_1v08_85c := --corner tt --at vdd=1.08 --at temp=85
-track_tt_1v32_m40c := --corner tt --at vdd=1.32 --at temp=-40
-track_ss_1v08_85c := --corner ss_cold --at vdd=1.08 --at temp=85
-track_ff_1v32_m40c := --corner ff_hot --at vdd=1.32 --at temp=-40
-track_ff_1v08_85c := --corner ff_hot --at vdd=1.08 --at temp=85
-track_ss_1v32_m40c := --corner ss_cold --at vdd=1.32 --at temp=-40
+TRACK_RUNS := tt ss_cold ff_hot
 
 trim-track: $(addprefix trim-track-,$(TRACK_RUNS))
 
 $(addprefix trim-track-,$(TRACK_RUNS)): trim-track-%: setup rtl extract
-	-$(TRACK_SIM) $(track_$*) --out $(BUILD)/trim_track/$*
+	-$(TRACK_SIM) --corner $* --out $(BUILD)/trim_track/$*
 
 # Two-tone IM3 against integration method and step, at tt
 step-study: setup rtl extract

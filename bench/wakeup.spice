@@ -70,7 +70,11 @@ bmix_held_s mix_held_s 0 v=(v(rfout_held_p)-v(rfout_held_n))*sin(6.283185307*2.4
 bmix_early_c mix_early_c 0 v=(v(rfout_early_p)-v(rfout_early_n))*cos(6.283185307*2.4e9*(time-tone_at))
 bmix_early_s mix_early_s 0 v=(v(rfout_early_p)-v(rfout_early_n))*sin(6.283185307*2.4e9*(time-tone_at))
 
-.option reltol=1e-5 method=gear
+* The power-down operating point has nodes that only off devices reach (the
+* tap selector between its passes), and at ss_cold it failed every stepping
+* method. 1 Tohm from each node to ground lets it converge, and adds about
+* 1 pA a node.
+.option reltol=1e-5 method=gear rshunt=1e12
 
 .control
 set num_threads=1

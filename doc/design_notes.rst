@@ -30,7 +30,7 @@ The IM3 that reaches the load is a phasor, and the auxiliary pair cancels the ma
 
 At tt and the held code the main residual's lower product is -81.5 dBm at -166 degrees, and the auxiliary contribution -82.9 dBm, 1.4 dB smaller and 10 degrees behind the opposite phase. An AC current injected at the auxiliary drains reaches the load with about 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 about 50 degrees from the opposite phase. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs in weak inversion at about 8 uA/um, so its source voltage is a logarithm of its current, and its source capacitance turns the third-order part of that logarithm into an IM3 current of about omega C v^3/(3 (n Ut)^2), where v is the auxiliary gate's RF amplitude. That share does not depend on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual. Going up in code, the contribution shrinks (the auxiliary pair sits past its gm3 peak) and turns ahead, so each condition's codes lie on a short arc (the plot below).
 
-The study on this circuit (``make phasor`` on commit c004f12, except that the vcas regulator then had a quarter of its present slew current, which does not move its operating point) gives these improvements:
+The study on this circuit (``make phasor`` on commit c004f12, except that the vcas regulator then had a quarter of its present slew current, with the main drains within 6 mV of where they sit now) gives these improvements:
 
 .. list-table::
    :header-rows: 1

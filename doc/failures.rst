@@ -152,3 +152,8 @@ Missing tone read as a tone
 ---------------------------
 
 A window without one of its tones still gives a DFT bin of about 1e-18 there, so a check for a zero fundamental never fired. The phasor reader now requires each fundamental to lie above both IM3 lines.
+
+vcas regulator slower than the fast charge
+------------------------------------------
+
+The first regulator could source only about 160 uA into the 30 pF on vcas, because its pass device was 8 times a diode that the amplifier's 20 uA tail fed. vcas then took about 250 ns to rise, and while it was low the main mirror's cascode was off, its diode starved and vb_raw ran up, so vb_main overshot to 1.04 V under the fast charge at ss_cold. The coupling capacitors carried that into vb_aux, which was still 72 mV above the held copy 1.5 us later, and the wake-up bench read 2.5 dB at 1 us and 1.5 dB over the last 100 ns against the 0.5 and 0.05 dB rows. The tail was doubled and the pass device made 16 times its diode, which slews vcas by 1 V in about 50 ns, and vb_aux then settles within 1 mV of the held copy by 800 ns. The sink first kept its ratio of 8, which gave the amplifier a systematic offset at the regulator's low loop gain and raised the main drains by 28 mV at tt and 41 mV at ff_hot, so the sink is now 16 times its diode too.

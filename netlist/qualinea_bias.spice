@@ -58,10 +58,10 @@ xrtop vdd vref vss rppd w=0.5u l=115u
 xrbot vref vref_r vss rppd w=0.5u l=77u
 xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* The pass device is 16 times its diode, so the amplifier's 40 uA tail can
-* slew the 30 pF of vcas by 1 V in about 50 ns. At 160 uA vcas lagged the
-* fast charge, the starved mirror diode drove vb_main 0.2 V high, and the
-* kick left vb_aux 70 mV high at 1.5 us at ss_cold.
+* Pass and sink are 16 times their diodes, so the 40 uA tail slews the 30 pF
+* of vcas by 1 V in about 50 ns, ahead of the fast charge. At a quarter of
+* that, the starved mirror diode drove vb_main 0.2 V high during charge and
+* left vb_aux 70 mV high at 1.5 us at ss_cold.
 xvtail vtail pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=16
 xvin_sense vreg_a mdiode_d vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xvin_ref vreg_b vref vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
