@@ -160,7 +160,7 @@ At 5 ps gear reads the aux-on product 15 dB high, which is how the first circuit
 Trim tracking
 -------------
 
-The code that an unheld search would pick at each corner and crossing is the design's key figure, because the code is chosen once at tt and held everywhere else. ``make trim-track`` runs the two-tone search walk at every condition (trim_search set to 1), on the extracted core, on commit f39471a. The penalty is how much higher the held code's IM3 lies than the best code's.
+The code that an unheld search would pick at each corner and crossing is the design's key figure, because the code is chosen once at tt and held everywhere else. ``make trim-track`` runs the two-tone search walk at every condition (trim_search set to 1), on the extracted core, on commit 0912a1c. The penalty is how much higher the held code's IM3 lies than the best code's.
 
 .. list-table::
    :header-rows: 1
@@ -176,37 +176,37 @@ The code that an unheld search would pick at each corner and crossing is the des
    * - tt, 1.08 V, 85 C
      - 3
      - -1
-     - 0.19 dB
+     - 0.08 dB
    * - tt, 1.32 V, -40 C
      - 5
      - +1
-     - 0.82 dB
+     - 0.98 dB
    * - ss_cold (1.08 V, -40 C)
-     - 4
-     - 0
-     - 0 dB
+     - 5
+     - +1
+     - 0.41 dB
    * - ss, 1.08 V, 85 C
-     - 4
-     - 0
-     - 0 dB
+     - 5
+     - +1
+     - 0.08 dB
    * - ss, 1.32 V, -40 C
      - 6
      - +2
-     - 13.5 dB
+     - 11.4 dB
    * - ff_hot (1.32 V, 85 C)
-     - 2
-     - -2
-     - 0.73 dB
+     - 3
+     - -1
+     - 0.33 dB
    * - ff, 1.08 V, 85 C
      - 1
      - -3
-     - 0.47 dB
+     - 0.31 dB
    * - ff, 1.32 V, -40 C
-     - 2
-     - -2
-     - 1.12 dB
+     - 3
+     - -1
+     - 0.52 dB
 
-The tracking error runs from -3 to +2 codes. The fast corners want less auxiliary current than tt and the slow cold one at high supply wants more, which the replica, tracking the auxiliary density alone, does not copy. Most curves are flat near their least value, so the penalty stays near 1 dB. The exception is ss at 1.32 V and -40 C, whose null at code 6 is deep and narrow, but the held code still gives about 6 dB of improvement there. At ff, 1.08 V and 85 C the null is shallow at every code (the best code is only 0.5 dB better), and that crossing sets the least improvement of the design, near 3.6 dB.
+The tracking error runs from -3 to +2 codes, as on the first release, and the unheld best code lies within one code of the held one at seven of the nine conditions. The fast corners want less auxiliary current than tt, and the slow corner at high supply and cold wants more, which the replica, copying the auxiliary density alone, does not follow. Most curves are flat near their least value, so the penalty stays under 1 dB. The exception is again ss at 1.32 V and -40 C, whose null at code 6 is deep and narrow (17 dB at code 7 in the phasor study), while the held code gives 6.1 dB there. At ff, 1.08 V and 85 C the null is shallow at every code (the best code is only 0.3 dB better), and that crossing sets the least improvement of the design, near 3.5 dB.
 
 Simulated windows in CI
 -----------------------
