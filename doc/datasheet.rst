@@ -9,7 +9,7 @@ Where the figures come from
 Every figure below names its source and the run that made it.
 
 Extraction
-   The matched core (main, auxiliary, cascode and replica devices) is drawn and extracted with capacitance only. The input network, bias, ladder, comparator and match are schematics with estimated wire loads, and the coils are lumped models with a Q of 12. signoff's own tables call these figures "on the schematic", because the other blocks are not drawn.
+   The matched core (main, auxiliary, cascode and replica devices) is drawn and extracted with capacitance only, and the hand-calculated source return of the main pair (0.20 ohm a side, Core wiring page) is added at its sources. The input network, bias, ladder, comparator and match are schematics with estimated wire loads, and the coils are lumped models with a Q of 12. signoff's own tables call these figures "on the schematic", because the other blocks are not drawn.
 
 Model
    The complex-envelope model (model/qualinea_model.sv) is fitted at each corner from block simulations of the transistors. Sweeps too long for CI, such as the full power sweep at every trim code, come from the model only.
@@ -60,12 +60,12 @@ Pins
 Power-down
 ----------
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.37 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit f39471a, whose circuit is unchanged since).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.40 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit 0f68cd8).
 
 Wake-up
 -------
 
-The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots``, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit f39471a. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after seven cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least ten cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two.
+The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots``, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit 0f68cd8. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after seven cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least ten cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two.
 
 .. list-table::
    :header-rows: 1

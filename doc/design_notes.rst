@@ -8,7 +8,7 @@ Main bias and vcas
 
 The main current is a fixed copy of iref. A 0.875 copy of the reference diode feeds a PMOS mirror of 2 um length, which multiplies it by 3.7 into the main mirror diode (about 162 uA, for 10.2 mA in each 120 um main device at tt). The long mirror keeps its copy within 2 % with the 0.22 V that its output has at 1.08 V. A share of the current that rises with temperature was tried and dropped (Design failures, Temperature share of the main current), so the gain at ss 1.08 V 85 C is held by the current alone and reaches about 10.7 dB on the extracted core, short of the 11 dB we aimed at.
 
-vcas comes from a regulator. A PMOS-input OTA compares the source of the main mirror's cascode (mdiode_d) with vref and drives a PMOS pass device from vdd, which may sit in triode, against an NMOS sink. The mirror's cascode runs at the core cascode's current density, so its source stands for the main drains (mid_p, mid_n), which follow it within 10 to 30 mV. vref is 0.4 of the supply from an rppd divider. The main drains sit at the supply through the coils, so this keeps the split of the drain headroom between the main device and its cascode the same at every corner, and the main pair's IM3 residual with it. A target that did not follow the supply cut the improvement at ff_hot from 11 to 4.4 dB (Design failures). The main drains sit at 0.38 to 0.56 V over the corners and crossings (Operating point), so the main pair keeps 100 mV or more of margin. The row ``vcas_loop_stability`` reads the regulator's phase margin by Middlebrook injection at the mirror cascode's gate. At 1.08 V and cold the target lies above what the pass device can reach, the pass device sits in triode, the loop gain falls below unity and vcas sits near vdd. The testbench then prints 180 degrees, since a loop whose gain never reaches unity cannot ring.
+vcas comes from a regulator. A PMOS-input OTA compares the source of the main mirror's cascode (mdiode_d) with vref and drives a PMOS pass device from vdd, which may sit in triode, against an NMOS sink. The mirror's cascode runs at the core cascode's current density, so its source stands for the main drains (mid_p, mid_n), which follow it within 10 to 30 mV. vref is 0.4 of the supply from an rppd divider. The main drains sit at the supply through the coils, so this keeps the split of the drain headroom between the main device and its cascode the same at every corner, and the main pair's IM3 residual with it. A target that did not follow the supply cut the improvement at ff_hot from 10.7 to 4.4 dB (Design failures). The main drains sit at 0.38 to 0.56 V over the corners and crossings (Operating point), so the main pair keeps 100 mV or more of margin. The row ``vcas_loop_stability`` reads the regulator's phase margin by Middlebrook injection at the mirror cascode's gate. At 1.08 V and cold the target lies above what the pass device can reach, the pass device sits in triode, the loop gain falls below unity and vcas sits near vdd. The testbench then prints 180 degrees, since a loop whose gain never reaches unity cannot ring.
 
 The divider's foot is switched by bias_on, so it draws nothing in power-down. The row ``bias_startup`` ramps the supply of the bias blocks in 10 ns and in 10 us and checks the main mirror current 2 us later.
 
@@ -19,7 +19,7 @@ On the first circuit, a sweep of vb_aux from a forced source (a copy of the conv
 
 The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode whose gate is on vcas through its own core pin (cas_rep). A PMOS feed drives its cascode drain (rep_fb), and a level-shift rppd drops 0.33 V from rep_fb to the replica gate (rep), so the replica is diode connected around its cascode. The ladder hangs from rep and carries 14 uA to its sink, which also sets the drop across the level shift. The taps sit 9 to 36 mV below rep, and each code moves vb_aux by 3.8 mV, or about 8 % of auxiliary current, at tt. The top offset was cut from 11 to 9.2 mV in this release, half a code, because the new main bias had moved the tt optimum to between codes 4 and 5.
 
-Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. Its cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
+Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. In a copy of the wake-up deck at ss_cold, run outside the benches without the tone on commit 5253722 with the pass and tail of the present regulator, vb_aux stayed under its running value through the charge and came within 1 mV of the held copy by 800 ns after reset, where the first release had left it 131 mV high when charge fell. ready still waits ten clock cycles after cas_on (about 650 ns after en), and the wait is shortened together with a row on vb_aux at the ready edge in the next release. Its cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
 
 The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the loop. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source and reads the phase margin at every corner.
 
@@ -211,7 +211,7 @@ The tracking error runs from -3 to +2 codes, as on the first release, and the un
 Simulated windows in CI
 -----------------------
 
-CI's time is counted in simulated windows and time points, because seconds depend on the machine and on what else runs on it. A two-tone window is 30 ns of settling and 20 ns of reading at a fixed 2.5 ps step, 20,000 points. The counts below are those of the CI run on commit f39471a, whose run folders give the wall time of each run (on 8 cores, with other simulations sharing the machine).
+CI's time is counted in simulated windows and time points, because seconds depend on the machine and on what else runs on it. A two-tone window is 30 ns of settling and 20 ns of reading at a fixed 2.5 ps step, 20,000 points. The counts below are those of the clean-clone CI run on commit 0f68cd8, whose run folders give the wall time of each run (on 8 cores, with other simulations sharing the machine for its first 15 minutes). The model, sequencer and flow rows keep the figures of the CI run on commit 3d2af2a, whose commands have not changed.
 
 .. list-table::
    :header-rows: 1
@@ -221,25 +221,25 @@ CI's time is counted in simulated windows and time points, because seconds depen
      - Count
      - Wall time, summed over runs
    * - twotone
-     - tt, ss_cold, ff_hot; the four crossings; 8 samples at tt, 8 at ss_cold and 4 at ff_hot
-     - 78 windows: the tt search walk takes 3 or 4 windows a die (30 over the 8 samples), every other run 1, and each run adds its aux-off window
-     - 3385 s
+     - tt, ss_cold, ff_hot; the four crossings; 8 samples at tt, 8 at ss_cold, 4 at ff_hot and 4 at ff 1.08 V 85 C
+     - 86 windows: the tt search walk takes 3 or 4 windows a die (about 30 over the 8 samples), every other run 1, and each run adds its aux-off window
+     - 3118 s
    * - convergence
      - tt, ss_cold, ff_hot
      - 12 window equivalents: one window at 2.5 ps, one at 1.25 ps (two windows' cost) and one at -35 dBm a corner
-     - 629 s
+     - 451 s
    * - wakeup
      - tt, ss_cold, ff_hot
      - 3 transients of 150,000 points, each with three copies of the analog top and the sequencer in d_cosim
-     - 5194 s
+     - 4745 s
    * - compression
      - tt
      - up to 17 stepped 40 ns transients at 5 ps, stopping at the 1 dB point
-     - 298 s
-   * - shutdown, sparam, noise, replica_loop
+     - 189 s
+   * - shutdown, sparam, noise, replica_loop, vcas_loop, bias_startup
      - 3 corners each (noise at tt)
-     - one 1 us transient at a 1 ns step, or small-signal sweeps
-     - 12 s
+     - one 1 us transient at a 1 ns step, two supply-ramp transients of the bias blocks, or small-signal sweeps
+     - 42 s
    * - model
      - tt
      - 5 windows (code 4 and aux off at -35 and -20 dBm for the fit, code 4 at -25 dBm for the comparison), 10 operating-point transients of 200 ns, 9 DC sweeps of the core, one single tone stepped over 14 powers, and one bias block transient
@@ -261,4 +261,4 @@ CI's time is counted in simulated windows and time points, because seconds depen
      - DRC, LVS, extraction and one AC sweep a corner
      - under 1 minute
 
-The whole CI run took 33 minutes of wall time and 125 minutes of CPU time, so a machine with two cores needs a little over an hour. The wake-up bench is the longest single run (about 29 minutes with the machine shared), and it sets the wall time on 8 cores. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the tt wake-up deck from the CI run on commit 7edd289, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0235 dB, settle_db 0.0119 dB and drift_db 0.0068 dB, the same as at 10 ps to within 0.0002 dB.
+The whole CI run took 30.4 minutes of wall time and 139.5 minutes of CPU time (user), so a machine with two cores needs a little over 70 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The wake-up bench is the longest single run (about 26 minutes, and up to 29 with the machine shared), so its time-out is raised to 50 minutes, and it sets the wall time on 8 cores. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the tt wake-up deck from the CI run on commit 7edd289, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0235 dB, settle_db 0.0119 dB and drift_db 0.0068 dB, the same as at 10 ps to within 0.0002 dB.

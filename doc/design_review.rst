@@ -150,7 +150,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 28
      - The cancellation rests on a phase that nobody designed: a current injected at the auxiliary drains reaches the output with 0.73 to 0.77 of the magnitude and 141 to 147 degrees of phase, against 0.97 and 175 degrees from the main drains, and that lag moves with the code. At ff 1.08 V 85 C no code gives more than 4.05 dB of improvement.
      - serious
-     - The phasor study shows that most of the auxiliary contribution is made by the auxiliary cascode's own weak-inversion nonlinearity at its source capacitance, which leads the gm3 share by about 60 degrees and does not depend on the auxiliary current. A bleed (which pins the phase) and a pole capacitor both made the cancellation worse, and a wider cascode helped only with its replica left behind, so the path stays as drawn (Design notes, The auxiliary path as a phasor). The vcas regulator keeps the split of the drain headroom, which holds the main residual over supply. ff 1.08 V 85 C stays near 3.6 dB, and the 6 dB target there is open.
+     - The phasor study shows that most of the auxiliary contribution is made by the auxiliary cascode's own weak-inversion nonlinearity at its source capacitance, which leads the gm3 share by about 60 degrees and does not depend on the auxiliary current. A bleed (which pins the phase) and a pole capacitor both made the cancellation worse, and a wider cascode helped only with its replica left behind, so the path stays as drawn (Design notes, The auxiliary path as a phasor). The vcas regulator keeps the split of the drain headroom, which holds the main residual over supply. ff 1.08 V 85 C stays at 3.5 dB (CI run of commit 0f68cd8), and the 6 dB target there is open.
      - ``make phasor``; rows ``imd3_improvement_design`` (6 dB at the three corners and four crossings, open at two crossings); ``make trim-track``.
    * - 29
      - Mismatch at the worst crossing is one sample from failing: four samples at ff 1.08 V 85 C with the held code gave 3.07 to 4.22 dB, and CI ran samples only at ss_cold and ff_hot.
@@ -160,7 +160,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 30
      - A DC gm3 sensor cannot find the RF null: fitted at tt, it predicts 10.9 dB at ff 1.08 V 85 C where the two-tone gives 3.6 dB, and the opposite direction of code at ff 1.32 V -40 C.
      - moderate
-     - No closed loop is built. The phasor study prints the DC third difference of a replica slice of the core next to the RF improvement at every condition.
+     - No closed loop is built. The phasor study prints the DC third difference of a replica slice of the core next to the RF improvement at every condition, and on this circuit it changes sign at no condition over the eight codes, so a DC sensor has no null to find.
      - ``make phasor`` (Auxiliary path phasors page).
    * - 31
      - The main pair's return is a 0.6 um Metal1 ring with one vss pin and no via, about 14 mA/um; 4.75 ohm of it takes core_gm from 51.6 to 40.7 mS, and the capacitance-only extraction cannot see it.

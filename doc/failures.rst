@@ -121,7 +121,7 @@ A weak-inversion beta multiplier on rppd added a share to the main current that 
 vcas target that did not follow the supply
 ------------------------------------------
 
-The first vcas regulator held the main drains at a reference made of an NMOS diode and an rppd on a copy of iref, 0.48 V at tt and lower at ff and hot, so that the replica cascode stayed saturated. It met every saturation margin, but the main drains fell from 0.54 to 0.42 V at ff_hot, and the IMD3 improvement there from 10 to 4.4 dB. A plain rppd reference (0.50 V) lifted ff_hot to 7.4 dB but took ff 1.08 V 85 C from 3.6 to 2.5 dB, under its 3 dB row. The IM3 residual of the main pair depends on how the drain headroom is shared between the main device and its cascode, and that headroom scales with the supply, since the drains sit at the supply through the coils. The regulator now holds the drains at 0.4 of the supply through an rppd divider, which gives 11.0 dB at ff_hot and 3.6 dB at ff 1.08 V 85 C. Two margins stay under 50 mV at ff_hot (the open items give them).
+The first vcas regulator held the main drains at a reference made of an NMOS diode and an rppd on a copy of iref, 0.48 V at tt and lower at ff and hot, so that the replica cascode stayed saturated. It met every saturation margin, but the main drains fell from 0.54 to 0.42 V at ff_hot, and the IMD3 improvement there from 10 to 4.4 dB. A plain rppd reference (0.50 V) lifted ff_hot to 7.4 dB but took ff 1.08 V 85 C from 3.6 to 2.5 dB, under its 3 dB row (copies of the two-tone window deck at code 4, run outside the benches). The IM3 residual of the main pair depends on how the drain headroom is shared between the main device and its cascode, and that headroom scales with the supply, since the drains sit at the supply through the coils. The regulator now holds the drains at 0.4 of the supply through an rppd divider, which gives 10.7 dB at ff_hot and 3.5 dB at ff 1.08 V 85 C (signoff run of commit c004f12). Two margins stay under 50 mV at ff_hot (the open items give them).
 
 vcas regulator tail in triode
 -----------------------------

@@ -74,7 +74,9 @@ def limit_text(spec):
 
 
 def worst(spec, entries):
-    """The entry furthest towards the row's bound."""
+    """The entry furthest towards the row's bound, or nearest to either of two bounds."""
+    if "min" in spec and "max" in spec:
+        return min(entries, key=lambda entry: min(entry[1] - spec["min"], spec["max"] - entry[1]))
     if "min" in spec:
         return min(entries, key=lambda entry: entry[1])
     return max(entries, key=lambda entry: entry[1])
@@ -87,11 +89,10 @@ def cells(spec, entries):
         here = [entry for entry in entries if entry[0].split()[0] == corner]
         if not here:
             out.append("")
-        elif spec.get("samples"):
+        elif spec.get("samples") or len(here) > 1:
+            # a bench may print its figure once for each case that it runs
             where, value = worst(spec, here)
             out.append(f"{value:.4g} (worst of {len(here)})")
-        elif len(here) > 1:
-            raise TableError(f"row {spec['name']}: {len(here)} values at {corner}")
         else:
             out.append(f"{here[0][1]:.4g}")
     return out

@@ -53,7 +53,7 @@ xmain_off vb_main bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * the supply. The drains sit at the supply through the coils, so the main pair
 * and its cascode keep the same share of the headroom at every corner, which
 * holds the main pair's IM3 residual. A target that did not follow the supply
-* cut the IMD3 improvement at ff_hot from 11 to 4.4 dB.
+* cut the IMD3 improvement at ff_hot from 10.7 to 4.4 dB.
 xrtop vdd vref vss rppd w=0.5u l=115u
 xrbot vref vref_r vss rppd w=0.5u l=77u
 xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1

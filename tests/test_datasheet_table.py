@@ -37,6 +37,20 @@ def test_worst_sample_both_orders():
         assert datasheet_table.worst(spec_min, entries)[1] == 0.4
 
 
+def test_worst_of_two_bounds_both_orders():
+    spec = {"name": "x", "min": 0.98, "max": 1.02}
+    for pair in ([("tt", 1.0), ("tt", 0.99)], [("tt", 1.0), ("tt", 1.015)]):
+        expected = pair[1][1]
+        for entries in (pair, pair[::-1]):
+            assert datasheet_table.worst(spec, entries)[1] == expected
+
+
+def test_repeated_figure_shows_its_worst():
+    spec = {"name": "x", "min": 0.98, "max": 1.02}
+    cells = datasheet_table.cells(spec, [("tt", 1.0), ("tt", 0.9997), ("ss_cold", 1.0)])
+    assert cells == ["0.9997 (worst of 2)", "1", ""]
+
+
 def test_garbled_and_missing_fail(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert build(tmp_path, "garbled.csv")[0] == 1
