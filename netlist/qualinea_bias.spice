@@ -1,4 +1,4 @@
-* qualinea main bias: current copies, main mirror with a temperature share, vb_main filter, vcas regulator
+* qualinea main bias: current copies, main mirror, vb_main filter, vcas regulator
 
 .subckt qualinea_bias vdd vss iref bias_on cas_on vb_raw vb_main vcas vcas_sense cas pbias nbias icmp
 

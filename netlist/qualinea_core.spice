@@ -24,7 +24,7 @@ xauxcas_n drain_n cas auxmid_n vss sg13_lv_nmos w=32u l=0.13u ng=16
 * replica, same finger as the auxiliary pair, 1.5 uA/um at tt
 xrep mid_r rep vss vss sg13_lv_nmos w=32u l=0.13u ng=16
 * replica cascode near the auxiliary cascode density, so mid_r follows auxmid_p
-* Its gate is on vcas itself, which stays up while the fast charge runs.
+* Its gate is on vcas itself, which is charged while bias_on is high.
 xrep_cas rep_fb cas_rep mid_r vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 .ends qualinea_core
