@@ -261,4 +261,4 @@ CI's time is counted in simulated windows and time points, because seconds depen
      - DRC, LVS, extraction and one AC sweep a corner
      - under 1 minute
 
-The whole CI run took 30.4 minutes of wall time and 139.5 minutes of CPU time (user), so a machine with two cores needs a little over 70 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The wake-up bench is the longest single run (about 26 minutes, and up to 29 with the machine shared), so its time-out is raised to 50 minutes, and it sets the wall time on 8 cores. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the tt wake-up deck from the CI run on commit 7edd289, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0235 dB, settle_db 0.0119 dB and drift_db 0.0068 dB, the same as at 10 ps to within 0.0002 dB.
+The whole CI run took 30.4 minutes of wall time and 139.5 minutes of CPU time (user), so a machine with two cores needs a little over 70 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The wake-up bench is the longest single run (about 26 minutes, and up to 29 with the machine shared), so its time-out is raised to 50 minutes, and it sets the wall time on 8 cores. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the ss_cold wake-up deck from the CI run on commit 0f68cd8, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0724 dB, settle_db 0.0013 dB and drift_db 0.0049 dB, against 0.0723, 0.0013 and 0.0049 dB at 10 ps, so the figures are converged to within 0.0001 dB. ss_cold has the largest ready_db of the three corners.
