@@ -35,7 +35,7 @@ xmref_en pmain bias_on mref_sw vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmpdiode pmain pmain vdd vdd sg13_lv_pmos w=150u l=2u ng=30
 xmpoff pmain bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* main mirror diode under its cascode, 163 uA for a 60-finger pair at 9.8 mA
+* main mirror diode under its cascode, 162 uA for a 60-finger pair at 10.2 mA
 * The cascode runs at the core cascode's current density, so its source
 * stands for the main drains in the vcas regulator.
 xmfeed vb_raw pmain vdd vdd sg13_lv_pmos w=555u l=2u ng=111

@@ -2,11 +2,11 @@
 
 .subckt qualinea_core drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas_rep rep rep_fb vss
 
-* main pair, 82 uA/um at tt, where gm3 is negative at every corner
+* main pair, 85 uA/um at tt, where gm3 is negative at every corner
 xmain_p mid_p gate_p vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 xmain_n mid_n gate_n vss vss sg13_lv_nmos w=120u l=0.13u ng=60
 
-* auxiliary pair, 0.9 uA/um at the held code, in weak inversion
+* auxiliary pair, 1.0 uA/um at the held code, near the top of its gm3 curve
 xaux_p auxmid_p aux_p vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 xaux_n auxmid_n aux_n vss vss sg13_lv_nmos w=256u l=0.13u ng=128
 
