@@ -31,7 +31,7 @@ $(BUILD)/layout/qualinea_core.gds: layout/core.py netlist/qualinea_core.spice
 	$(PYTHON) layout/core.py $@
 
 # Magic's extraction of the core, with its parallel fingers merged. The extraction holds
-# capacitance only, so the main pair's source return (the design notes' Core wiring page,
+# capacitance only, so the main pair's source return (the Core wiring page,
 # hand-calculated at 85 C) goes in as a resistor a side.
 SOURCE_RETURN_OHM := 0.20
 

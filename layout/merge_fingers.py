@@ -151,7 +151,7 @@ def main(argv=None):
     header = f"* {source.name} with parallel fingers merged by layout/merge_fingers.py\n"
     if arguments.return_ohm is not None:
         header += (f"* Rreturn_*: {arguments.return_ohm:g} ohm from the sources on {', '.join(gates)} to {arguments.return_net},"
-                   " hand-calculated from the drawn return (design notes, Core wiring), not extracted\n")
+                   " hand-calculated from the drawn return (Core wiring page), not extracted\n")
     target.write_text(header + text)
     print(f"{target}: {before} fingers in {after} devices")
     return 0
