@@ -54,7 +54,10 @@ ldrain_slow_p drain_feed_slow drain_slow_p 4.25n
 ldrain_slow_n drain_feed_slow drain_slow_n 4.25n
 csettled_slow settled_slow 0 20f
 
-.option reltol=1e-4 method=gear
+* The power-down operating point has nodes that only off devices reach (the
+* floating ladder and the decode stacks), and at ss_cold it fell back to a
+* transient without this. 1 Tohm from each node to ground adds about 1 pA a node.
+.option reltol=1e-4 method=gear rshunt=1e12
 
 .control
 set num_threads=1

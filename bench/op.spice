@@ -56,7 +56,7 @@ set nodes = ( vb_main vb_main vb_raw vb_raw vb_aux vb_aux rep rep rep_fb rep_fb 
 + vref xbias.vref mdiode_d xbias.mdiode_d pmain xbias.pmain
 + mid_p xcore.mid_p mid_n xcore.mid_n auxmid_p auxmid_p auxmid_n auxmid_n mid_r xcore.mid_r
 + tap7 xauxbias.tap7 tap6 xauxbias.tap6 tap5 xauxbias.tap5 tap4 xauxbias.tap4
-+ tap3 xauxbias.tap3 tap2 xauxbias.tap2 tap1 xauxbias.tap1 tap0 xauxbias.tap0 tap_sel xauxbias.tap_sel )
++ tap3 xauxbias.tap3 tap2 xauxbias.tap2 tap1 xauxbias.tap1 tap0 xauxbias.tap0 aux_sel aux_sel )
 
 * drain currents, scaled to mA or uA
 set currents = ( main_p_ma xcore.xmain_p.nsg13_lv_nmos 1e3 main_n_ma xcore.xmain_n.nsg13_lv_nmos 1e3
@@ -117,6 +117,44 @@ end
 
 let idd_ma = -i(v.xsupply.vsupply)*1e3
 echo idd_ma = $&idd_ma
+
+* tap passes
+* Step the trim sources through every code and read the selected pass as
+* 1/gds at Vds = 0. The plots are destroyed before each op, so that an op
+* that fails leaves no v(vdd) behind from the code before.
+foreach code 0 1 2 3 4 5 6 7
+  let high = @v.xsupply.vsupply[dc]
+  let level = high*($code - 2*floor($code/2))
+  alter v.xhost.xtrim.vtrim0 dc = $&level
+  let level = high*(floor($code/2) - 2*floor($code/4))
+  alter v.xhost.xtrim.vtrim1 dc = $&level
+  let level = high*floor($code/4)
+  alter v.xhost.xtrim.vtrim2 dc = $&level
+  destroy all
+  op
+
+  let supply = 1e30
+  let supply = v(vdd)
+  if supply > 1e29
+    echo error: operating point did not converge at code $code
+    quit 1
+  end
+
+  * a decode that turns on a second pass pulls aux_sel off the tap
+  let offset = abs(v(xdut.aux_sel) - v(xdut.xauxbias.tap{$code}))*1e3
+  if offset > 0.5
+    echo error: aux_sel is $&offset mV off tap{$code}
+    quit 1
+  end
+
+  let resistance = 1e30
+  let resistance = 1e-3/@n.xdut.xauxbias.xpass{$code}.nsg13_lv_nmos[gds]
+  if resistance > 1e29
+    echo error: no device xdut.xauxbias.xpass{$code}
+    quit 1
+  end
+  echo pass{$code}_kohm = $&resistance
+end
 .endc
 
 .end

@@ -38,27 +38,15 @@ rsource_n source_n rfin_n 50
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
 xload rfout_p rfout_n 0 host_load
 
-* copy woken by the same sequencer outputs, with the tone from en, so that the
-* output can be read at the ready edge
-vearly_p source_early_p 0 sin(0 {tone_amplitude} 2.4g {en_at})
-vearly_n source_early_n 0 sin(0 {-tone_amplitude} 2.4g {en_at})
-xsupply_early vdd_early 0 host_supply
-xreference_early iref_early en 0 host_reference
-rsource_early_p source_early_p rfin_early_p 50
-rsource_early_n source_early_n rfin_early_n 50
-xearly vdd_early 0 rfin_early_p rfin_early_n rfout_early_p rfout_early_n iref_early aux_en trim0 trim1 trim2 bias_on charge cas_on settled_early qualinea
-xload_early rfout_early_p rfout_early_n 0 host_load
-csettled_early settled_early 0 20f
-
-* reference copy held at its running levels from the start, with the tone from en
+* reference copy held at its running levels from the start, same tone
 xsupply_held vdd_held 0 host_supply
 vref_held iref_en_held 0 {vdd}
 xreference_held iref_held iref_en_held 0 host_reference
 vbias_on_held bias_on_held 0 {vdd}
 vcharge_held charge_held 0 0
 vcas_on_held cas_on_held 0 {vdd}
-rsource_held_p source_early_p rfin_held_p 50
-rsource_held_n source_early_n rfin_held_n 50
+rsource_held_p source_p rfin_held_p 50
+rsource_held_n source_n rfin_held_n 50
 xheld vdd_held 0 rfin_held_p rfin_held_n rfout_held_p rfout_held_n iref_held aux_en trim0 trim1 trim2 bias_on_held charge_held cas_on_held settled_held qualinea
 xload_held rfout_held_p rfout_held_n 0 host_load
 
@@ -67,19 +55,22 @@ bmix_c mix_c 0 v=(v(rfout_p)-v(rfout_n))*cos(6.283185307*2.4e9*(time-tone_at))
 bmix_s mix_s 0 v=(v(rfout_p)-v(rfout_n))*sin(6.283185307*2.4e9*(time-tone_at))
 bmix_held_c mix_held_c 0 v=(v(rfout_held_p)-v(rfout_held_n))*cos(6.283185307*2.4e9*(time-tone_at))
 bmix_held_s mix_held_s 0 v=(v(rfout_held_p)-v(rfout_held_n))*sin(6.283185307*2.4e9*(time-tone_at))
-bmix_early_c mix_early_c 0 v=(v(rfout_early_p)-v(rfout_early_n))*cos(6.283185307*2.4e9*(time-tone_at))
-bmix_early_s mix_early_s 0 v=(v(rfout_early_p)-v(rfout_early_n))*sin(6.283185307*2.4e9*(time-tone_at))
 
 * The power-down operating point has nodes that only off devices reach (the
-* tap selector between its passes), and at ss_cold it failed every stepping
-* method. 1 Tohm from each node to ground lets it converge, and adds about
-* 1 pA a node.
-.option reltol=1e-5 method=gear rshunt=1e12
+* floating ladder and the decode stacks), and at ss and -40 C it has failed
+* every stepping method. 10 Gohm from each node to ground lets it converge at
+* every corner and crossing (1 Tohm did not at ss 1.32 V -40 C). It adds
+* about 0.1 nA a node, far under the smallest bias current (10 uA).
+.option reltol=1e-5 method=gear rshunt=1e10
 
 .control
 set num_threads=1
-save en ready half iref mix_c mix_s mix_held_c mix_held_s mix_early_c mix_early_s xdut.vb_main xdut.vb_aux xdut.rep
-tran 10p 1500n 0 10p
+save en ready half iref mix_c mix_s mix_held_c mix_held_s xdut.vb_aux xheld.vb_aux
+
+* Until the tone starts nothing is faster than the 1 ns clock edges, so the step
+* may grow to 1 ns there. From the tone on, the truncation error at reltol 1e-5
+* holds the step near 5 ps, below the 10 ps that the old fixed bound gave.
+tran 10p 1250n 0 1n
 
 * timing
 meas tran en_time when v(en)=v(half) rise=1
@@ -88,16 +79,11 @@ let ready_ns = (ready_time - en_time)*1e9
 echo ready_ns = $&ready_ns
 meas tran iref_max_v max v(iref)
 
-* amplitude over the 10 ns before the ready edge, tone from en in both copies
-let edge_start = ready_time - 10n
-meas tran edge_c integ v(mix_early_c) from=$&edge_start to=$&ready_time
-meas tran edge_s integ v(mix_early_s) from=$&edge_start to=$&ready_time
-meas tran edge_held_c integ v(mix_held_c) from=$&edge_start to=$&ready_time
-meas tran edge_held_s integ v(mix_held_s) from=$&edge_start to=$&ready_time
-let edge = sqrt(edge_c^2 + edge_s^2)
-let edge_held = sqrt(edge_held_c^2 + edge_held_s^2)
-let ready_db = abs(20*log10(edge/edge_held))
-echo ready_db = $&ready_db
+* vb_aux at the ready edge against the held copy, before the tone
+meas tran aux_at_ready find v(xdut.vb_aux) at=$&ready_time
+meas tran aux_held_at_ready find v(xheld.vb_aux) at=$&ready_time
+let aux_ready_mv = abs(aux_at_ready - aux_held_at_ready)*1e3
+echo aux_ready_mv = $&aux_ready_mv
 
 * amplitude at 1 us after en, 45 to 55 ns after the tone starts
 meas tran early_c integ v(mix_c) from=1095n to=1105n
@@ -107,11 +93,11 @@ meas tran early_held_s integ v(mix_held_s) from=1095n to=1105n
 let early = 2/10n*sqrt(early_c^2 + early_s^2)
 let early_held = 2/10n*sqrt(early_held_c^2 + early_held_s^2)
 
-* amplitude over the last 100 ns
-meas tran late_c integ v(mix_c) from=1400n to=1500n
-meas tran late_s integ v(mix_s) from=1400n to=1500n
-meas tran late_held_c integ v(mix_held_c) from=1400n to=1500n
-meas tran late_held_s integ v(mix_held_s) from=1400n to=1500n
+* amplitude over the last 100 ns, 100 to 200 ns after the tone starts
+meas tran late_c integ v(mix_c) from=1150n to=1250n
+meas tran late_s integ v(mix_s) from=1150n to=1250n
+meas tran late_held_c integ v(mix_held_c) from=1150n to=1250n
+meas tran late_held_s integ v(mix_held_s) from=1150n to=1250n
 let late = 2/100n*sqrt(late_c^2 + late_s^2)
 let late_held = 2/100n*sqrt(late_held_c^2 + late_held_s^2)
 

@@ -19,9 +19,65 @@ On the first circuit, a sweep of vb_aux from a forced source (a copy of the conv
 
 The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode whose gate is on vcas through its own core pin (cas_rep). A PMOS feed drives its cascode drain (rep_fb), and a level-shift rppd drops 0.33 V from rep_fb to the replica gate (rep), so the replica is diode connected around its cascode. The ladder hangs from rep and carries 14 uA to its sink, which also sets the drop across the level shift. The taps sit 9 to 36 mV below rep, and each code moves vb_aux by 3.8 mV, or about 8 % of auxiliary current, at tt. The top offset was cut from 11 to 9.2 mV in this release, half a code, because the new main bias had moved the tt optimum to between codes 4 and 5.
 
-Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. In a copy of the wake-up deck at ss_cold, run outside the benches without the tone on commit 5253722 with the pass and tail of the present regulator, vb_aux stayed under its running value through the charge and came within 1 mV of the held copy by 800 ns after reset, where the first release had left it 131 mV high when charge fell. ready still waits ten clock cycles after cas_on (about 650 ns after en), and the wait is shortened together with a row on vb_aux at the ready edge in the next release. Its cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
+Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. In a copy of the wake-up deck at ss_cold, run outside the benches without the tone on commit 5253722 with the pass and tail of the present regulator, vb_aux stayed under its running value through the charge and came within 1 mV of the held copy by 800 ns after reset, where the first release had left it 131 mV high when charge fell. The section Wake-up and ready below gives what this now allows. The replica cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
 
 The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the loop. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source and reads the phase margin at every corner.
+
+Tap selector
+------------
+
+The selector is one level of NMOS passes, one from each ladder tap to aux_sel. Each pass is 46 um wide (23 fingers of 2 um at 0.13 um), and its gate is a select line from a NAND4 of the three trim literals and aux_on, followed by an inverter. The code is static, so the decode is minimum logic, and with aux_on low every pass is off. We use a NAND4 rather than a NAND3 and a NOR2 on aux_on_b, because the node between the NOR2's off PMOS devices floats in power-down and the power-down operating point then failed at ss_cold. Transmission gates would not help, because the lv thresholds add up to about 1.2 V at ss and -40 C, above the supply.
+
+The width is set at ss_cold, where the selected gate sees 1.07 V and tap4 sits at 0.51 V, for 1.7 kohm at code 4. The previous binary tree put three passes and an enable pass in series, 16 kohm there (0.45 kohm at tt). ``make op`` (the Operating point page) steps the code and gives 1/gds of the selected pass at Vds = 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Code 0
+     - Code 4
+     - Code 7
+   * - tt
+     - 0.043 kohm
+     - 0.046 kohm
+     - 0.049 kohm
+   * - ss_cold
+     - 1.04 kohm
+     - 1.71 kohm
+     - 2.58 kohm
+   * - ff_hot
+     - 0.021 kohm
+     - 0.022 kohm
+     - 0.022 kohm
+   * - ss, 1.08 V, 85 C
+     - 0.129 kohm
+     - 0.152 kohm
+     - 0.173 kohm
+   * - ff, 1.32 V, -40 C
+     - 0.023 kohm
+     - 0.024 kohm
+     - 0.025 kohm
+   * - ff, 1.08 V, 85 C
+     - 0.037 kohm
+     - 0.039 kohm
+     - 0.040 kohm
+   * - ss, 1.32 V, -40 C
+     - 0.054 kohm
+     - 0.061 kohm
+     - 0.066 kohm
+
+The passes carry no DC current, so vb_aux at code 4 is unchanged within 1 uV at tt. In copies of the bias_settle deck run outside the benches to 4 us, vb_aux now settles after the fast charge with a 96 ns time constant at ss_cold (259 ns with the tree) and 83 ns at tt (89 ns). The shutdown current at ff_hot rose from 0.397 to 0.431 uA, because the wider off passes let the floating ladder sit lower (0.23 V), where the replica feed leaks a little more. The replica loop's phase margin at ss_cold went from 86 to 93 degrees.
+
+Wake-up and ready
+-----------------
+
+The sequencer raises bias_on and charge two clock cycles after en, holds charge for eight cycles, raises cas_on one cycle later, and raises ready once the comparator reports settled and at least seven cycles have passed since cas_on. At 32 MHz that puts ready 556 ns after en at every corner (wakeup bench, tt, ss_cold and ff_hot).
+
+The comparator watches vb_main against the unfiltered mirror node vb_raw, with about 20 mV of offset. It cannot watch vb_aux, because neither an NMOS- nor a PMOS-input pair has input range at 0.37 to 0.47 V, and vb_aux sits at vss with aux_en low. With the fast charge working, vb_main reaches vb_raw during charge, and in the bias_settle run at tt settled is high from 172 ns after bias_on, 78 ns before charge falls. Its synchroniser is held clear while charge is high, so settled is seen two cycles after charge falls and the counter sets ready. The comparator decides only when vb_main lags the mirror. In the copy without fast charge it trips 414 ns after bias_on, still before the counter's 515 ns, so it holds ready back only if vb_main is slower than that, for example with a weak reference current. We record this plainly, since the comparator is a backstop that did not bind in any run of this release.
+
+What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains up by about 0.35 V, which couples through the auxiliary devices' gate-drain capacitance into the auxiliary gates and kicks vb_aux up by 10 to 14 mV. vb_aux then relaxes through its filter, whose 5 pF also sees the 2 pF coupling capacitors of the auxiliary gates through 2.6 kohm, with a time constant near 90 ns at tt. The row ``ready_aux_bias`` holds vb_aux at the ready edge within 2 mV of the held copy's. In the wakeup bench on the present circuit vb_aux comes within 2 mV of the held copy 501 ns after en at tt, 344 ns at ss_cold and 450 ns at ff_hot, so the seven cycles after cas_on (556 ns) leave 1.12, 1.36 and 0.37 mV at the ready edge. Six cycles (525 ns) would leave 1.6 mV at tt, too close to the limit for the crossings, and five (494 ns) would miss it at tt. The 500 ns that we aimed at therefore needs a smaller cascode kick or a faster vb_aux filter, and stays an open item. At the ready edge with the tone from en, the output sits 0.020, 0.046 and 0.003 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
+
+The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en, reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which leaves the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB).
 
 The auxiliary path as a phasor
 ------------------------------

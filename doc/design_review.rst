@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 40 come from a review of the drawn core and from a review of the plan for the second release. Rows 36 to 40 are repaired in the next release, and the rows name what will cover them.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 43 come from a review of the drawn core and from a review of the plan for the second release, whose labels (D1 to D12, P1 to P5) the rows give where they apply.
 
 .. list-table::
    :header-rows: 1
@@ -188,27 +188,42 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - Measured, and the premise is corrected: a bleed does hold the phase, but the cascode's own nonlinearity, which the bleed removes, is what cancels. Neither is used.
      - Design notes, The auxiliary path as a phasor; Design failures.
    * - 36
-     - The tap selector's NMOS passes are nearly off at ss_cold (15.6 kohm, 260 ns to settle).
+     - D6: the tap selector's NMOS passes are nearly off at ss_cold (15.6 kohm, 260 ns to settle).
      - moderate
-     - One-level one-hot selector with passes four times wider, in the next release.
-     - ``make op`` and a row on vb_aux at the ready edge, next release.
+     - One-level one-hot selector, a NAND4 and an inverter per code, passes of 46 um. The operating point gave 1.71 kohm at ss_cold and code 4 with that width, which is 2.9 times one old pass rather than the four times planned. vb_aux settles with 96 ns at ss_cold.
+     - ``make op`` (Tap selector table of the Operating point page); row ``ready_aux_bias`` at ss_cold.
    * - 37
-     - The ready comparator decides nothing: its inputs are shorted by the charge switches, and ready comes from the counter at 650 ns at every corner.
+     - D7: the ready comparator decides nothing. Its inputs are shorted by the charge switches, and ready comes from the counter at 650 ns at every corner.
      - moderate
-     - settled stays on vb_main, and a wake-up row on vb_aux at the ready edge is added, in the next release.
-     - That row, next release.
+     - settled stays on vb_main, and the counter's wait after cas_on is cut from ten to seven cycles (ready at 556 ns), as far as vb_aux at the ready edge allows. What the comparator decides is in the Design notes (Wake-up and ready). The 500 ns aim is not reached and is an open item.
+     - Rows ``ready_aux_bias`` (vb_aux within 2 mV of the held copy at the ready edge) and ``ready_settled``, every corner.
    * - 38
-     - The model's per-code terms come from DC sweeps and rank the codes the wrong way (3.39 dB off at code 0).
+     - D9: the model's per-code terms come from DC sweeps and rank the codes the wrong way (3.39 dB off at code 0).
      - serious
-     - Per-code terms fitted from two-tone windows at codes 0, 4 and 7, in the next release.
-     - A model agreement row at an end code, next release.
+     - Per-code terms fitted from two-tone windows at codes 0, 4 and 7 and interpolated between them.
+     - Row ``model_agreement_end`` (code 0), and the interpolation test in ``tests/test_fit.py``.
    * - 39
-     - Transmission gates cannot replace the tap selector's NMOS passes, because the lv thresholds add up to about 1.2 V at ss and -40 C.
+     - P2: transmission gates cannot replace the tap selector's NMOS passes, because the lv thresholds add up to about 1.2 V at ss and -40 C.
      - serious
      - NMOS passes, as row 36.
      - As row 36.
    * - 40
-     - A comparator on vb_aux has no input range (0.37 to 0.47 V) and never fires with aux_en low.
+     - P3: a comparator on vb_aux has no input range (0.37 to 0.47 V) and never fires with aux_en low.
      - serious
      - The comparator stays on vb_main, as row 37.
      - As row 37.
+   * - 41
+     - D10: the model's compression turns back up, so its single-tone output drops from 7.87 to 6.75 dBm as the input rises.
+     - moderate
+     - The polynomial power term is held above the peak envelope power of the -20 dBm fit window, and the Rapp limiter acts only above that point, scaled to unity there. A limiter at every drive added IM3 that the polynomial cancelled only at the two fit drives (2.3 dB at -25 dBm).
+     - Rows ``model_monotonic`` (output never falls with drive from -40 to +10 dBm at any code) and ``model_p1db`` (model P1dB within 1 dB of the stepped single tone), and the clamp test in ``tests/test_fit.py``.
+   * - 42
+     - D11: the sequencer bench cannot see the power-up order. Three mutants pass with no failure (cas_on with bias_on, cas_on before bias_on, charge for one cycle), and dropping the fast charge hangs the bench.
+     - moderate
+     - The bench checks on every wake that charge lasts exactly its cycles, that cas_on follows bias_on and the fall of charge, that ready follows cas_on, and that every output is low in power-down, with every wait bounded. Aux on and aux off have distinct RF sets, and the model carries the vb_aux kicks of the fast charge and of the cascodes.
+     - The four mutants as listed cases in ``tests/test_seq_bench.py`` (45, 37, 14 and 30 failures), and row ``sequencer_bench``.
+   * - 43
+     - D12: three mutations of the fit code (compression wave scaled by the wrong load, settled offset doubled, saturation order pinned) leave the fit tests passing. The datasheet labels tau_main, a transistor figure, as model, and the README's tool list leaves out OpenROAD, Yosys, OpenSTA and Netgen.
+     - moderate
+     - Known-answer tests of compression_levels, the compression fit and settle_fit.fit. The datasheet takes its source column per row, and the README lists every tool that ``make test`` needs.
+     - ``tests/test_fit.py``, ``tests/test_settle_fit.py`` and ``tests/test_datasheet_table.py``.

@@ -1,7 +1,7 @@
 Power-down levels
 =================
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current once this state has settled (0.37 uA at ff_hot in the CI run of commit f39471a).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. Only the ladder floats, between a feed and a sink that are both off. The shutdown bench measures the supply current once this state has settled (0.37 uA at ff_hot in the CI run of commit f39471a).
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, w
      - vss
      - ``xsel_off`` and ``xaux_off`` in the auxiliary bias
    * - rep (replica gate) and the ladder
-     - near vss, with the ladder source and sink off
+     - floating between their off feed and sink, 0.29 V at ss_cold and 0.23 V at ff_hot, which draws no current because both ends are off
      - their feeds turn off with pbias and nbias
    * - comparator tail (ibias)
      - vss

@@ -85,18 +85,56 @@ def line_dbm(phasor):
 def transistor_points(run):
     """Tone and IM3 per tone of the transistors' windows at code 4 with aux on."""
     points = []
-    for pin, path in ((-35.0, run / "fit" / "window_on_35.txt"), (-25.0, run / "comparison" / "comparison.txt"),
-                      (-20.0, run / "fit" / "window_on_20.txt")):
+    for pin, path in ((-35.0, run / "fit" / "window_code4_35.txt"),
+                      (-25.0, run / "comparison" / "comparison_code4.txt"),
+                      (-20.0, run / "fit" / "window_code4_20.txt")):
         time, output, _ = fit.read_window(path)
         tone, intermod = fit.wave_phasors(time, output)
         points.append((pin, line_dbm(tone), line_dbm(intermod)))
     return np.array(points)
 
 
+def read_single(path):
+    """Model single-tone rows of the held code: pin and pout in dBm."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: file not found")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or line.startswith("#") or fields[0] != "4":
+            continue
+        try:
+            rows.append((float(fields[1]), float(fields[2])))
+        except (ValueError, IndexError):
+            raise PlotError(f"{path}:{number}: unparsed line") from None
+    if len(rows) < 2:
+        raise PlotError(f"{path}: no single-tone rows at code 4")
+    return np.array(rows)
+
+
+def read_fit_windows(path):
+    """IM3 per tone of the fit's own transistor windows, by set and drive."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path}: file not found")
+    windows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            windows[(fields[0], float(fields[1]))] = float(fields[3])
+        except (ValueError, IndexError):
+            raise PlotError(f"{path}:{number}: unparsed line") from None
+    return windows
+
+
 def plot_power(run, out):
     """Two-tone output and IM3, and single-tone gain, against input power at tt and code 4."""
     run = Path(run)
     sweep = read_sweep(run / "model_sweep.txt")["4"]
+    single = read_single(run / "model_single.txt")
     points = transistor_points(run)
     time, (output,) = fit.read_columns(run / "fit" / "compression.txt", 1)
     inputs, outputs = fit.compression_levels(time, output)
@@ -110,8 +148,8 @@ def plot_power(run, out):
     power_axis.legend(fontsize=7)
     power_axis.grid(True, alpha=0.3)
     pin = 20 * np.log10(inputs) + 30
+    gain_axis.plot(single[:, 0], single[:, 1] - single[:, 0], "C2", label="single tone, model")
     gain_axis.plot(pin, 20 * np.log10(outputs / inputs), "o", color="C2", label="single tone, transistors")
-    gain_axis.plot(sweep[:, 0], sweep[:, 1] - sweep[:, 0], "C0", label="two-tone, model, a tone")
     gain_axis.set_xlabel("input power (dBm)")
     gain_axis.set_ylabel("power gain (dB)")
     gain_axis.legend(fontsize=7)
@@ -120,28 +158,40 @@ def plot_power(run, out):
 
 
 def plot_trim(runs, out):
-    """IMD3 improvement of the model at -25 dBm a tone against the trim code, at each corner."""
+    """IMD3 improvement of the model against the trim code at each corner, with the fit's transistor windows."""
+    drive = max(fit.FIT_DRIVES_DBM)
     fig, axis = figure()
     for corner in CORNERS:
         sweep = read_sweep(Path(runs) / corner / "model_sweep.txt")
-        off = sweep["off"][np.isclose(sweep["off"][:, 0], -25.0)]
+        off = sweep["off"][np.isclose(sweep["off"][:, 0], drive)]
         if len(off) != 1:
-            raise PlotError(f"{corner}: no aux-off point at -25 dBm")
+            raise PlotError(f"{corner}: no aux-off point at {drive:g} dBm")
         improvement = []
         for code in range(8):
             rows = sweep.get(str(code))
             if rows is None:
                 raise PlotError(f"{corner}: code {code} is missing")
-            here = rows[np.isclose(rows[:, 0], -25.0)]
+            here = rows[np.isclose(rows[:, 0], drive)]
             if len(here) != 1:
-                raise PlotError(f"{corner}: no point at -25 dBm for code {code}")
+                raise PlotError(f"{corner}: no point at {drive:g} dBm for code {code}")
             improvement.append(off[0, 2] - here[0, 2])
-        axis.plot(range(8), improvement, "o-", color=STYLE[corner], label=corner)
-    axis.axvline(4, color="k", lw=0.8, ls=":")
+        axis.plot(range(8), improvement, "-", color=STYLE[corner], label=f"{corner}, model")
+
+        windows = read_fit_windows(Path(runs) / corner / "fit_windows.txt")
+        if ("off", drive) not in windows:
+            raise PlotError(f"{corner}: no aux-off fit window at {drive:g} dBm")
+        measured = []
+        for code in fit.FIT_CODES:
+            if (str(code), drive) not in windows:
+                raise PlotError(f"{corner}: no fit window at code {code} and {drive:g} dBm")
+            measured.append(windows[("off", drive)] - windows[(str(code), drive)])
+        axis.plot(fit.FIT_CODES, measured, "o", color=STYLE[corner], label=f"{corner}, transistors")
+    axis.axvline(fit.HELD_CODE, color="k", lw=0.8, ls=":")
     axis.set_xlabel("trim code")
     axis.set_ylabel("IMD3 improvement (dB)")
-    axis.legend(fontsize=8)
-    save(fig, out, "model at -25 dBm a tone, fitted at each corner by make model-corners; held code 4 dotted")
+    axis.legend(fontsize=7, ncol=3)
+    save(fig, out, f"{drive:g} dBm a tone; model fitted at codes 0, 4 and 7 (points) at each corner by "
+                   "make model-corners; held code dotted")
 
 
 def plot_wakeup(trace, out):

@@ -9,8 +9,11 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
-# where each bench's figures come from
-SOURCES = {
+# where each row's figure comes from, by figure and then by bench
+FIGURE_SOURCES = {
+    "seq_bench.tau_main_ns": "bias blocks schematic, ngspice transient",
+}
+BENCH_SOURCES = {
     "model": "model and transistors",
     "seq_bench": "RTL and model, Icarus",
     "seq_reset": "RTL, Icarus",
@@ -102,12 +105,12 @@ def table(rows, values):
     lines = ["Row | Limit | Unit | tt | ss_cold | ff_hot | Source".split(" | ")]
     for spec in rows:
         entries = values.get(spec["name"], [])
-        bench = spec["figure"].split(".")[0]
+        source = FIGURE_SOURCES.get(spec["figure"], BENCH_SOURCES.get(spec["figure"].split(".")[0], TRANSISTORS))
         about = spec["about"]
         if spec.get("at"):
             about += " (" + ", ".join(f"{key} {value:g}" for key, value in sorted(spec["at"].items())) + ")"
         measured = cells(spec, entries) if entries else ["not measured", "", ""]
-        lines.append([about, limit_text(spec), spec.get("unit", "")] + measured + [SOURCES.get(bench, TRANSISTORS)])
+        lines.append([about, limit_text(spec), spec.get("unit", "")] + measured + [source])
     return lines
 
 

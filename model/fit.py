@@ -21,6 +21,7 @@ IM3_HIGH_HZ = 2 * TONE_HIGH_HZ - TONE_LOW_HZ
 WINDOW_S = 20e-9
 LOAD_OHM = 100.0
 HELD_CODE = 4
+FIT_CODES = (0, 4, 7)
 FIT_DRIVES_DBM = (-35.0, -20.0)
 CODES = range(8)
 SET_NAMES = [str(code) for code in CODES] + ["off"]
@@ -32,8 +33,6 @@ COMPRESSION_SETTLE_S = 20e-9
 COMPRESSION_LEVEL_S = 5e-9
 COMPRESSION_READ_S = 2.5e-9
 COMPRESSION_HZ = 2.4e9
-
-DC_SPAN_V = 0.15
 
 
 class FitError(Exception):
@@ -118,6 +117,27 @@ def available_amplitude(pin_dbm):
     return math.sqrt(1e-3 * 10 ** (pin_dbm / 10))
 
 
+def line_dbm(phasor):
+    power = abs(phasor) ** 2
+    if not power > 0:
+        raise FitError("a spectral line is zero")
+    return 10 * math.log10(power / 1e-3)
+
+
+def window_figures(time, output):
+    """Tone (mean of the two in dB), larger IM3 and OIP3 of one window, in dBm, as tones.py reads them."""
+    frequencies = [TONE_LOW_HZ, TONE_HIGH_HZ, IM3_LOW_HZ, IM3_HIGH_HZ]
+    lines = line_phasors(time, output, frequencies) / math.sqrt(2 * LOAD_OHM)
+    tone = (line_dbm(lines[0]) + line_dbm(lines[1])) / 2
+    intermod = max(line_dbm(lines[2]), line_dbm(lines[3]))
+    return tone, intermod, tone + (tone - intermod) / 2
+
+
+def clamp_power(drives_dbm=FIT_DRIVES_DBM):
+    """Peak envelope power |x|^2 of the strongest fitted two-tone drive, in W."""
+    return (2 * available_amplitude(max(drives_dbm))) ** 2
+
+
 # polynomial from two drives
 
 def envelope_coefficients(drives, fundamentals, intermods):
@@ -142,64 +162,70 @@ def two_tone_lines(a1, a3, a5, amplitude):
             amplitude**3 * a3 + 5 * amplitude**5 * a5)
 
 
-def limited_lines(coefficients, sat_amp, sat_order, amplitude, samples=256):
-    """Tone and IM3 lines of the full model, limiter included, by a DFT over one envelope period."""
+def polynomial_gain(coefficients, power, clamp=math.inf):
+    """a1 + a3 |x|^2 + a5 |x|^4 with |x|^2 held at clamp above it, as the model computes it."""
     a1, a3, a5 = coefficients
+    power = np.minimum(power, clamp)
+    return a1 + a3 * power + a5 * power**2
+
+
+def model_output(coefficients, sat_amp, sat_order, envelope, clamp):
+    """Output envelope of the model for input envelope samples, bias settled, as the RF path computes it.
+
+    The limiter acts only where |x|^2 exceeds the clamp, and is scaled to unity there. A Rapp
+    limiter of low order acting at every drive adds a |y|^(2 sat_order) term that the polynomial
+    can cancel at the two fit drives but not between them.
+    """
+    envelope = np.asarray(envelope, dtype=complex)
+    power = np.abs(envelope) ** 2
+    output = polynomial_gain(coefficients, power, clamp) * envelope
+    amplitude = np.abs(output)
+    above = power > clamp
+    limited = np.ones_like(amplitude)
+    reference = amplitude[above] * np.sqrt(clamp / power[above])
+    limited[above] = rapp(amplitude[above], sat_amp, sat_order) / rapp(reference, sat_amp, sat_order) \
+        * reference / amplitude[above]
+    return output * limited
+
+
+def model_lines(coefficients, sat_amp, sat_order, amplitude, clamp, samples=256):
+    """Tone and IM3 lines of the model for two tones of amplitude each, by a DFT over one envelope period."""
     phase = 2 * np.pi * np.arange(samples) / samples
-    envelope = 2 * amplitude * np.cos(phase)
-    output = (a1 + a3 * envelope**2 + a5 * envelope**4) * envelope
-    output = rapp(np.abs(output), sat_amp, sat_order) * np.exp(1j * np.angle(output))
+    output = model_output(coefficients, sat_amp, sat_order, 2 * amplitude * np.cos(phase), clamp)
     return np.mean(output * np.exp(-1j * phase)), np.mean(output * np.exp(-3j * phase))
 
 
-def limited_coefficients(drives, fundamentals, intermods, sat_amp, sat_order, rounds=20):
-    """a1, a3, a5 such that the polynomial and limiter together meet the two drives' lines.
+# other codes
 
-    The limiter's own share of each line is taken from the last estimate and removed from
-    the targets before the closed-form fit, which converges in a few rounds at small drive.
+def interpolate_codes(fitted, abscissa):
+    """Coefficient sets of every code, linear in each complex coefficient between the fitted codes.
+
+    fitted maps a code to its (a1, a3, a5) and abscissa maps every code to the value that the
+    interpolation runs against (the code itself, or its vb_aux). Codes outside the fitted ones
+    extend the nearest segment.
     """
-    coefficients = envelope_coefficients(drives, fundamentals, intermods)
-    for _ in range(rounds):
-        targets_fund, targets_im3 = [], []
-        for drive, fundamental, intermod in zip(drives, fundamentals, intermods):
-            fund_full, im3_full = limited_lines(coefficients, sat_amp, sat_order, drive)
-            fund_bare, im3_bare = two_tone_lines(*coefficients, drive)
-            targets_fund.append(fundamental - (fund_full - fund_bare))
-            targets_im3.append(intermod - (im3_full - im3_bare))
-        coefficients = envelope_coefficients(drives, targets_fund, targets_im3)
-    return coefficients
-
-
-# transconductor derivatives
-
-def odd_terms(voltage, current, span=DC_SPAN_V):
-    """g1, g3, g5 (coefficients of v, v^3, v^5) of a differential current against differential voltage."""
-    voltage = np.asarray(voltage, dtype=float)
-    current = np.asarray(current, dtype=float)
-    inside = np.abs(voltage) <= span + 1e-12
-    if inside.sum() < 12:
-        raise FitError("too few DC points inside the fitting span")
-    scaled = voltage[inside] / span
-    basis = np.column_stack([scaled**power for power in (1, 3, 5, 7, 9)] + [np.ones_like(scaled)])
-    solution, *_ = np.linalg.lstsq(basis, current[inside], rcond=None)
-    return solution[0] / span, solution[1] / span**3, solution[2] / span**5
-
-
-def code_coefficients(held, terms, gate_gain):
-    """Per-code a1, a3, a5 from the held code's fit and each code's DC terms.
-
-    For a gate voltage phasor V = H x the in-band terms of g3 v^3 and g5 v^5 are
-    3/4 g3 |V|^2 V and 5/8 g5 |V|^4 V, so k3 and k5 carry those factors.
-    """
-    a1, a3, a5 = held
-    g1, g3, g5 = terms[HELD_CODE]
-    transfer = a1 / g1
-    k3 = 0.75 * transfer * gate_gain**2
-    k5 = 0.625 * transfer * gate_gain**4
+    known = sorted(fitted, key=lambda code: abscissa[code])
+    if len(known) < 2:
+        raise FitError("interpolation needs at least two fitted codes")
+    places = [abscissa[code] for code in known]
+    if any(later <= earlier for earlier, later in zip(places, places[1:])):
+        raise FitError("the fitted codes' abscissae must differ and follow the code")
     sets = {}
-    for code, (c1, c3, c5) in terms.items():
-        sets[code] = (a1 * c1 / g1, a3 + k3 * (c3 - g3), a5 + k5 * (c5 - g5))
+    for code, place in abscissa.items():
+        segment = min(max(np.searchsorted(places, place) - 1, 0), len(known) - 2)
+        left, right = known[segment], known[segment + 1]
+        weight = (place - abscissa[left]) / (abscissa[right] - abscissa[left])
+        sets[code] = tuple(complex(low + weight * (high - low)) for low, high in zip(fitted[left], fitted[right]))
     return sets
+
+
+def code_abscissa(states):
+    """Each code's vb_aux in its running operating point, which the interpolation runs against.
+
+    The auxiliary pair's odd-order terms follow its gate bias, and the steps of vb_aux between
+    codes need not be equal at every corner. At tt they are, and the code would do as well.
+    """
+    return {code: states[(code, 1, 1)]["vb_aux"] for code in CODES}
 
 
 # compression
@@ -208,20 +234,40 @@ def rapp(amplitude, sat_amp, sat_order):
     return amplitude / (1 + (amplitude / sat_amp) ** (2 * sat_order)) ** (1 / (2 * sat_order))
 
 
-def fit_compression(inputs, outputs, coefficients):
-    """sat_amp and sat_order so that the limited polynomial meets the single-tone outputs in dB."""
-    a1, a3, a5 = coefficients
+def single_tone_output(coefficients, sat_amp, sat_order, inputs, clamp):
+    """Output wave amplitude of the model for a single tone of available amplitude inputs, sqrt(W)."""
+    return np.abs(model_output(coefficients, sat_amp, sat_order, inputs, clamp))
+
+
+def fit_compression(inputs, outputs, coefficients, clamp):
+    """sat_amp and sat_order so that the model meets the single-tone outputs in dB."""
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
-    polynomial = np.abs(a1 * inputs + a3 * inputs**3 + a5 * inputs**5)
+    if len(inputs) < 4 or len(inputs) != len(outputs) or not np.all(outputs > 0):
+        raise FitError("the compression run needs at least four positive levels")
+    if np.sum(inputs**2 > clamp) < 3:
+        raise FitError("fewer than three compression levels lie above the clamp")
+    polynomial = np.abs(polynomial_gain(coefficients, inputs**2, clamp) * inputs)
+    reference = polynomial * np.sqrt(np.minimum(clamp / inputs**2, 1.0))
     measured_db = 20 * np.log10(outputs)
-    best = None
-    for sat_order in np.arange(0.5, 8.01, 0.1):
-        for sat_amp in np.exp(np.linspace(math.log(0.3 * outputs.max()), math.log(30 * outputs.max()), 200)):
-            error = np.sum((20 * np.log10(rapp(polynomial, sat_amp, sat_order)) - measured_db) ** 2)
-            if best is None or error < best[0]:
-                best = (error, sat_amp, sat_order)
-    return best[1], best[2]
+
+    def search(orders, amplitudes):
+        order = orders[:, None, None]
+        amplitude = amplitudes[None, :, None]
+        limited = rapp(polynomial, amplitude, order) / rapp(reference, amplitude, order) * reference
+        error = np.sum((20 * np.log10(limited) - measured_db) ** 2, axis=2)
+        row, column = np.unravel_index(np.argmin(error), error.shape)
+        return orders[row], amplitudes[column]
+
+    # coarse grid, then three finer ones around the best point
+    sat_order, sat_amp = search(np.arange(0.5, 8.001, 0.05),
+                                np.exp(np.linspace(math.log(0.3 * outputs.max()), math.log(30 * outputs.max()), 300)))
+    order_span, amp_span = 0.1, 0.03
+    for _ in range(3):
+        sat_order, sat_amp = search(np.linspace(max(0.3, sat_order - order_span), sat_order + order_span, 41),
+                                    sat_amp * np.exp(np.linspace(-amp_span, amp_span, 41)))
+        order_span, amp_span = order_span / 5, amp_span / 5
+    return float(sat_amp), float(sat_order)
 
 
 # decks
@@ -347,38 +393,6 @@ def parse_states(text):
     return states
 
 
-def derivative_deck(folder, states):
-    """DC sweep of the transconductor alone against differential gate voltage, at each code's bias."""
-    lines = deck_head("qualinea model transconductor derivatives", folder, top=False)
-    held = states[(HELD_CODE, 1, 1)]
-    lines += [
-        ".param vb_main=0 vb_aux=0",
-        "vdiff diff 0 0",
-        "bgate_p gate_p 0 v = vb_main + v(diff)/2",
-        "bgate_n gate_n 0 v = vb_main - v(diff)/2",
-        "baux_p aux_p 0 v = vb_aux + v(diff)/2",
-        "baux_n aux_n 0 v = vb_aux - v(diff)/2",
-        f"vdrain_p drain_p 0 {held['drain_p']:.6g}",
-        f"vdrain_n drain_n 0 {held['drain_n']:.6g}",
-        f"vcas cas 0 {held['cas']:.6g}",
-        f"vrep rep 0 {held['rep']:.6g}",
-        f"vrep_fb rep_fb 0 {held['rep_fb']:.6g}",
-        "xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas cas rep rep_fb 0 qualinea_core",
-        ".control", "set num_threads=1",
-    ]
-    for code in CODES:
-        state = states[(code, 1, 1)]
-        lines += [
-            f"alterparam vb_main = {state['vb_main']:.9g}",
-            f"alterparam vb_aux = {state['vb_aux']:.9g}",
-            "reset", "dc vdiff -0.3 0.3 0.005",
-            "let idiff = i(vdrain_n) - i(vdrain_p)",
-            f"wrdata dc_code_{code}.txt idiff",
-        ]
-    lines += ["echo derivative_done = 1", ".endc", ".end"]
-    return lines
-
-
 def compression_deck(folder):
     """Single tone at 2.4 GHz stepped in available power at the held code."""
     lines = deck_head("qualinea model single-tone compression", folder)
@@ -437,8 +451,14 @@ def run_deck(folder, name, lines, done):
     return result.stdout
 
 
-def window_name(pin_dbm, aux):
-    return f"window_{'on' if aux else 'off'}_{-pin_dbm:g}"
+def window_name(pin_dbm, aux, code=HELD_CODE):
+    return f"window_code{code}_{-pin_dbm:g}" if aux else f"window_off_{-pin_dbm:g}"
+
+
+def fit_windows():
+    """(name, pin, aux, code) of every two-tone window of the fit."""
+    windows = [(window_name(pin, 1, code), pin, 1, code) for code in FIT_CODES for pin in FIT_DRIVES_DBM]
+    return windows + [(window_name(pin, 0), pin, 0, HELD_CODE) for pin in FIT_DRIVES_DBM]
 
 
 # parameter file
@@ -487,18 +507,8 @@ def simulate(folder, jobs):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    work = {}
-    for aux in (1, 0):
-        for pin in FIT_DRIVES_DBM:
-            name = window_name(pin, aux)
-            work[name] = (window_deck(folder, name, pin, aux), "window_done")
+    work = {name: (window_deck(folder, name, pin, aux, code), "window_done") for name, pin, aux, code in fit_windows()}
     work["compression"] = (compression_deck(folder), "compression_done")
-
-    def operating_then_derivatives():
-        text = run_deck(folder, "operating", operating_deck(folder), "operating_done")
-        states = parse_states(text)
-        run_deck(folder, "derivatives", derivative_deck(folder, states), "derivative_done")
-        return states
 
     def settle():
         result = subprocess.run([sys.executable, str(ROOT / "model/settle_fit.py"), "--out",
@@ -509,54 +519,43 @@ def simulate(folder, jobs):
             raise FitError(f"model/settle_fit.py failed, see {folder / 'settle_fit.log'}")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_deck, folder, name, lines, done) for name, (lines, done) in work.items()]
-        states_future = pool.submit(operating_then_derivatives)
+        states_future = pool.submit(run_deck, folder, "operating", operating_deck(folder), "operating_done")
         settle_future = pool.submit(settle)
+        futures = [pool.submit(run_deck, folder, name, lines, done) for name, (lines, done) in work.items()]
         for future in futures + [settle_future]:
             future.result()
-        return states_future.result()
+        return parse_states(states_future.result())
 
 
 def fit(folder, states):
+    """Parameter values, and the fit windows' own figures as rows (set, pin, tone, IM3, OIP3)."""
     folder = Path(folder)
-    values = {}
-    sets = {}
-    lines_all = {}
-    gate_gain = None
-    for aux in (1, 0):
-        drives, fundamentals, intermods = [], [], []
-        for pin in FIT_DRIVES_DBM:
-            time, output, gate = read_window(folder / f"{window_name(pin, aux)}.txt")
-            fundamental, intermod = wave_phasors(time, output)
-            drives.append(available_amplitude(pin))
-            fundamentals.append(fundamental)
-            intermods.append(intermod)
-            if aux and gate_gain is None:
-                tones = line_phasors(time, gate, [TONE_LOW_HZ, TONE_HIGH_HZ])
-                gate_gain = float(np.mean(np.abs(tones))) / available_amplitude(pin)
-        sets[aux] = envelope_coefficients(drives, fundamentals, intermods)
-        drives_all = drives
-        lines_all[aux] = (fundamentals, intermods)
+    drives = [available_amplitude(pin) for pin in FIT_DRIVES_DBM]
+    lines = {}
+    figures = []
+    for name, pin, aux, code in fit_windows():
+        time, output, _ = read_window(folder / f"{name}.txt")
+        key = code if aux else "off"
+        fundamental, intermod = wave_phasors(time, output)
+        fundamentals, intermods = lines.setdefault(key, ([], []))
+        fundamentals.append(fundamental)
+        intermods.append(intermod)
+        figures.append((str(key), pin, *window_figures(time, output)))
 
-    # The limiter adds to IM3 at the fit drives, so limiter and polynomial are fitted in turn.
+    # Above the strongest fit window the polynomial is an extrapolation whose a5 term turns the
+    # gain back up, so its power term is held there and the limiter alone carries compression.
+    clamp = clamp_power()
+    sets = {key: envelope_coefficients(drives, *lines[key]) for key in lines}
     time, (output,) = read_columns(folder / "compression.txt", 1)
     inputs, outputs = compression_levels(time, output)
-    for _ in range(3):
-        sat_amp, sat_order = fit_compression(inputs, outputs, sets[1])
-        for aux in (1, 0):
-            sets[aux] = limited_coefficients(drives_all, *lines_all[aux], sat_amp, sat_order)
-    values["sat_amp"], values["sat_order"] = sat_amp, sat_order
+    sat_amp, sat_order = fit_compression(inputs, outputs, sets[HELD_CODE], clamp)
 
-    terms = {}
-    for code in CODES:
-        voltage, (current,) = read_columns(folder / f"dc_code_{code}.txt", 1)
-        terms[code] = odd_terms(voltage, current)
-    per_code = code_coefficients(sets[1], terms, gate_gain)
+    per_code = interpolate_codes({code: sets[code] for code in FIT_CODES}, code_abscissa(states))
 
+    values = {"sat_amp": sat_amp, "sat_order": sat_order, "clamp_power_w": clamp}
     for code in CODES:
         values.update(coefficient_values(str(code), per_code[code], states[(code, 1, 1)]["idd_a"] * 1e3))
-    values.update(coefficient_values("off", sets[0], states[(HELD_CODE, 0, 1)]["idd_a"] * 1e3))
-
+    values.update(coefficient_values("off", sets["off"], states[(HELD_CODE, 0, 1)]["idd_a"] * 1e3))
     values["idd_off_ua"] = states[(HELD_CODE, 0, 0)]["idd_a"] * 1e6
 
     settle = read_params(folder / "settle_params.txt")
@@ -564,31 +563,36 @@ def fit(folder, states):
         if name not in settle:
             raise FitError(f"model/settle_fit.py wrote no {name}")
     values.update(settle)
+    return values, figures
 
-    values["gate_gain_v"] = gate_gain
-    for code in CODES:
-        values[f"gm1_{code}"], values[f"gm3_{code}"], values[f"gm5_{code}"] = terms[code]
-    return values
+
+def write_figures(path, figures):
+    with open(path, "w") as handle:
+        handle.write("# transistor fit windows, generated by model/fit.py\n")
+        handle.write("# set pin_dbm fund_dbm im3_dbm oip3_dbm (a tone)\n")
+        for set_name, pin, tone, intermod, oip3 in figures:
+            handle.write(f"{set_name} {pin:.1f} {tone:.6f} {intermod:.6f} {oip3:.6f}\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the driver model from block simulations.")
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("--dir", help="simulation folder (default $SIGNOFF_DIR/fit)")
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
     try:
         base = arguments.dir or (os.environ.get("SIGNOFF_DIR") and str(Path(os.environ["SIGNOFF_DIR"]) / "fit"))
         if not base:
             raise FitError("no folder: give --dir or set SIGNOFF_DIR")
-        states = simulate(base, max(1, min(arguments.jobs, 3)))
-        values = fit(base, states)
+        states = simulate(base, max(1, min(arguments.jobs, 2)))
+        values, figures = fit(base, states)
     except FitError as error:
         print(f"fit.py: error: {error}", file=sys.stderr)
         return 1
 
     write_params(arguments.out, values)
+    write_figures(Path(arguments.out).parent / "fit_windows.txt", figures)
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,8 +1,10 @@
 `timescale 1ns/1ps
 
 // Complex-envelope model of the driver: y = s(t) (a1 x + a3 |x|^2 x + a5 |x|^4 x) into a Rapp output
-// limiter, which alone carries compression. a3 and a5 come from two-tone windows on either side of the
-// comparison drive, the per-code terms from DC derivative sweeps calibrated by them.
+// limiter. a1, a3 and a5 come from two-tone windows at -35 and -20 dBm at codes 0, 4 and 7 and with
+// aux_en low, and the other codes are linear in each complex coefficient against their DC vb_aux.
+// |x|^2 is held at the strongest window's peak envelope power, and above it the limiter alone
+// carries compression, so the a5 term cannot turn the gain back up.
 // Wake-up states are normalised to 0..1. s(t) is the main-pair current, taken as the square of the
 // vb_main state times the cascode state, and the coefficients blend from the aux-off set to the trim
 // set with the vb_aux state.
@@ -23,11 +25,13 @@ module qualinea_model (
     real   values [0:255];
     int    count = 0;
     real a1_re [0:8], a1_im [0:8], a3_re [0:8], a3_im [0:8], a5_re [0:8], a5_im [0:8], idd_set [0:8];
-    real sat_amp, sat_order, idd_off_ua;
+    real sat_amp, sat_order, clamp_power_w, idd_off_ua;
     real tau_raw_ns, tau_main_ns, tau_charge_ns, tau_cas_ns, tau_aux_ns, settled_offset;
     bit  loaded = 0;
 
     real vb_raw = 0.0, vb_main = 0.0, cascode = 0.0, vb_aux = 0.0;
+    real aux_kick, aux_cas_kick;
+    bit  cascode_was_on = 0;
     real gain = 0.0;
 
     // parameter file
@@ -90,12 +94,16 @@ module qualinea_model (
         sat_amp        = lookup("sat_amp");
         sat_order      = lookup("sat_order");
         idd_off_ua     = lookup("idd_off_ua");
+        clamp_power_w  = lookup("clamp_power_w");
+
         tau_raw_ns     = lookup("tau_raw_ns");
         tau_main_ns    = lookup("tau_main_ns");
         tau_charge_ns  = lookup("tau_charge_ns");
         tau_cas_ns     = lookup("tau_cas_ns");
         tau_aux_ns     = lookup("tau_aux_ns");
         settled_offset = lookup("settled_offset");
+        aux_kick       = lookup("aux_kick");
+        aux_cas_kick   = lookup("aux_cas_kick");
         loaded = 1;
     end
 
@@ -106,14 +114,27 @@ module qualinea_model (
 
     // bias state
     // Power-down discharges every state along its own time constant, and the
-    // vb_aux pull-down holds it at zero while aux_en is low.
+    // vb_aux pull-down holds it at zero while aux_en is low. While charge is
+    // high, vb_aux follows 1 + aux_kick with the fast-charge time constant,
+    // because the charge switch shorts its filter resistor and the vb_main ramp
+    // kicks it above its final value. The replica loop then pulls it back with
+    // tau_aux_ns. Switching the cascodes on kicks vb_aux up once more by
+    // aux_cas_kick, through the auxiliary devices' gate-drain capacitance.
     always begin
         #(STEP_NS);
         if (loaded) begin
             vb_raw  = follow(vb_raw, bias_on ? 1.0 : 0.0, tau_raw_ns);
             vb_main = follow(vb_main, vb_raw, charge ? tau_charge_ns : tau_main_ns);
             cascode = follow(cascode, (bias_on && cas_on) ? 1.0 : 0.0, tau_cas_ns);
-            vb_aux  = aux_en ? follow(vb_aux, bias_on ? 1.0 : 0.0, tau_aux_ns) : 0.0;
+            if (!aux_en)
+                vb_aux = 0.0;
+            else if (charge)
+                vb_aux = follow(vb_aux, 1.0 + aux_kick, tau_charge_ns);
+            else
+                vb_aux = follow(vb_aux, bias_on ? 1.0 : 0.0, tau_aux_ns);
+            if (aux_en && bias_on && cas_on && !cascode_was_on)
+                vb_aux = vb_aux + aux_cas_kick;
+            cascode_was_on = bias_on && cas_on;
             gain    = vb_main * vb_main * cascode;
         end
     end
@@ -124,13 +145,18 @@ module qualinea_model (
         settled = bias_on && (charge || vb_raw - vb_main <= settled_offset);
 
     // RF path
+    function automatic real rapp_gain(input real amplitude);
+        return 1.0 / (1.0 + (amplitude / sat_amp) ** (2.0 * sat_order)) ** (1.0 / (2.0 * sat_order));
+    endfunction
+
     always @* begin : rf
-        real power, blend, c_re, c_im, y_re, y_im, amplitude, limited;
+        real drive, power, blend, c_re, c_im, y_re, y_im, amplitude, limited;
         int  k;
 
         k = trim;
         blend = aux_en ? vb_aux : 0.0;
-        power = in_re * in_re + in_im * in_im;
+        drive = in_re * in_re + in_im * in_im;
+        power = drive > clamp_power_w ? clamp_power_w : drive;
         c_re = a1_re[OFF] + a3_re[OFF] * power + a5_re[OFF] * power * power;
         c_im = a1_im[OFF] + a3_im[OFF] * power + a5_im[OFF] * power * power;
         c_re = c_re + blend * (a1_re[k] + a3_re[k] * power + a5_re[k] * power * power - c_re);
@@ -138,10 +164,13 @@ module qualinea_model (
         y_re = gain * (c_re * in_re - c_im * in_im);
         y_im = gain * (c_re * in_im + c_im * in_re);
 
-        amplitude = $sqrt(y_re * y_re + y_im * y_im);
+        // The limiter starts at the clamp and is scaled to unity there. Acting at every drive,
+        // a soft limiter adds IM3 that the polynomial cancels at the fit drives only.
         limited = 1.0;
-        if (amplitude > 0.0 && loaded)
-            limited = 1.0 / (1.0 + (amplitude / sat_amp) ** (2.0 * sat_order)) ** (1.0 / (2.0 * sat_order));
+        if (drive > clamp_power_w && loaded) begin
+            amplitude = $sqrt(y_re * y_re + y_im * y_im);
+            limited = rapp_gain(amplitude) / rapp_gain(amplitude * $sqrt(clamp_power_w / drive));
+        end
         out_re = y_re * limited;
         out_im = y_im * limited;
 

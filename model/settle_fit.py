@@ -75,6 +75,14 @@ def crossing(time, values, level, start=0.0, rising=True):
     raise FitError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {start:g}")
 
 
+def value_at(time, values, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            fraction = (at - time[index - 1]) / (time[index] - time[index - 1])
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    raise FitError(f"no sample at {at:g}")
+
+
 def exponential_tau(time, values, start, low=0.2, high=0.8):
     """Time constant of a step response from start, from the first crossings of
     the fractions low and high of the step to its final value. The bias nodes
@@ -151,6 +159,22 @@ def fit(waves):
     raw_final = waves["vb_raw_slow"][-1]
     offset = (waves["vb_raw_slow"][last_rise] - waves["vb_main_slow"][last_rise]) / raw_final
 
+    # vb_aux kick from the fast charge
+    # We read vb_aux as charge starts to fall, because the switch feedthrough
+    # pulls it down by about 1 % during the edge itself.
+    aux_final = waves["vb_aux"][-1]
+    if aux_final <= 0.0:
+        raise FitError("vb_aux does not settle above zero")
+    charge_leaving = crossing(time, waves["charge"], 0.99 * vdd, start=bias_at, rising=False)
+    if not 0.0 <= charge_end - charge_leaving < 5e-9:
+        raise FitError("charge does not fall in one clean edge")
+    kick = value_at(time, waves["vb_aux"], charge_leaving) / aux_final - 1.0
+
+    # vb_aux kick from the cascodes switching on, the rise to its peak within 50 ns
+    before = value_at(time, waves["vb_aux"], cas_at)
+    peak = max(value for t, value in zip(time, waves["vb_aux"]) if cas_at <= t <= cas_at + 50e-9)
+    cas_kick = (peak - before) / aux_final
+
     return {
         "tau_raw_ns": tau_raw * 1e9,
         "tau_main_ns": tau_main * 1e9,
@@ -158,6 +182,8 @@ def fit(waves):
         "tau_cas_ns": tau_cas * 1e9,
         "tau_aux_ns": tau_aux * 1e9,
         "settled_offset": abs(offset),
+        "aux_kick": kick,
+        "aux_cas_kick": cas_kick,
     }
 
 
@@ -223,7 +249,7 @@ def main():
         print(f"settle_fit: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
-        handle.write("# wake-up time constants, written by model/settle_fit.py\n")
+        handle.write("# wake-up time constants and vb_aux kick, written by model/settle_fit.py\n")
         for name, value in values.items():
             handle.write(f"{name} {value:.6g}\n")
     for name, value in values.items():

@@ -31,22 +31,6 @@ xt1b_n trim1_b trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xt2b_p trim2_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xt2b_n trim2_b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* tap selector, binary tree of NMOS passes; no current flows, so no drop
-xs00 tap0 trim0_b s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs01 tap1 trim0 s01 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs02 tap2 trim0_b s23 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs03 tap3 trim0 s23 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs04 tap4 trim0_b s45 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs05 tap5 trim0 s45 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs06 tap6 trim0_b s67 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs07 tap7 trim0 s67 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs10 s01 trim1_b s03 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs11 s23 trim1 s03 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs12 s45 trim1_b s47 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs13 s67 trim1 s47 vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs20 s03 trim2_b tap_sel vss sg13_lv_nmos w=16u l=0.13u ng=8
-xs21 s47 trim2 tap_sel vss sg13_lv_nmos w=16u l=0.13u ng=8
-
 * aux enable, aux_en and bias_on
 xen_nand_p1 aux_on_b aux_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_nand_p2 aux_on_b bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -55,8 +39,121 @@ xen_nand_n2 en_mid bias_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xen_inv_p aux_on aux_on_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xen_inv_n aux_on aux_on_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* output pass and pull-downs that hold vb_aux at vss when off
-xsel_pass tap_sel aux_on aux_sel vss sg13_lv_nmos w=32u l=0.13u ng=16
+* tap decode
+* A NAND4 and an inverter per code, so one select line is high while aux_on is
+* high and none while it is low. The code is static, so the gates are minimum
+* logic. A NOR2 on aux_on_b would save the inverter, but it leaves the node
+* between its off PMOS floating in power-down, and the power-down operating point
+* then fails at ss_cold.
+
+* code 0
+xnand0_p0 sel0_b trim0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand0_p1 sel0_b trim1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand0_p2 sel0_b trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand0_p3 sel0_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand0_n0 sel0_b trim0_b nand0_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand0_n1 nand0_a trim1_b nand0_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand0_n2 nand0_b trim2_b nand0_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand0_n3 nand0_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv0_p sel0 sel0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv0_n sel0 sel0_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 1
+xnand1_p0 sel1_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand1_p1 sel1_b trim1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand1_p2 sel1_b trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand1_p3 sel1_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand1_n0 sel1_b trim0 nand1_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand1_n1 nand1_a trim1_b nand1_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand1_n2 nand1_b trim2_b nand1_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand1_n3 nand1_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv1_p sel1 sel1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv1_n sel1 sel1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 2
+xnand2_p0 sel2_b trim0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand2_p1 sel2_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand2_p2 sel2_b trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand2_p3 sel2_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand2_n0 sel2_b trim0_b nand2_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand2_n1 nand2_a trim1 nand2_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand2_n2 nand2_b trim2_b nand2_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand2_n3 nand2_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv2_p sel2 sel2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv2_n sel2 sel2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 3
+xnand3_p0 sel3_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand3_p1 sel3_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand3_p2 sel3_b trim2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand3_p3 sel3_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand3_n0 sel3_b trim0 nand3_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand3_n1 nand3_a trim1 nand3_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand3_n2 nand3_b trim2_b nand3_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand3_n3 nand3_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv3_p sel3 sel3_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv3_n sel3 sel3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 4
+xnand4_p0 sel4_b trim0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand4_p1 sel4_b trim1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand4_p2 sel4_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand4_p3 sel4_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand4_n0 sel4_b trim0_b nand4_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand4_n1 nand4_a trim1_b nand4_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand4_n2 nand4_b trim2 nand4_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand4_n3 nand4_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv4_p sel4 sel4_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv4_n sel4 sel4_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 5
+xnand5_p0 sel5_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand5_p1 sel5_b trim1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand5_p2 sel5_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand5_p3 sel5_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand5_n0 sel5_b trim0 nand5_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand5_n1 nand5_a trim1_b nand5_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand5_n2 nand5_b trim2 nand5_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand5_n3 nand5_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv5_p sel5 sel5_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv5_n sel5 sel5_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 6
+xnand6_p0 sel6_b trim0_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand6_p1 sel6_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand6_p2 sel6_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand6_p3 sel6_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand6_n0 sel6_b trim0_b nand6_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand6_n1 nand6_a trim1 nand6_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand6_n2 nand6_b trim2 nand6_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand6_n3 nand6_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv6_p sel6 sel6_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv6_n sel6 sel6_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* code 7
+xnand7_p0 sel7_b trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand7_p1 sel7_b trim1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand7_p2 sel7_b trim2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand7_p3 sel7_b aux_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnand7_n0 sel7_b trim0 nand7_a vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand7_n1 nand7_a trim1 nand7_b vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand7_n2 nand7_b trim2 nand7_c vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnand7_n3 nand7_c aux_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinv7_p sel7 sel7_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xinv7_n sel7 sel7_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* tap passes, 1.7 kohm at code 4 and ss_cold, where the gate sees 1.07 V and
+* the source 0.51 V
+xpass0 aux_sel sel0 tap0 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass1 aux_sel sel1 tap1 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass2 aux_sel sel2 tap2 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass3 aux_sel sel3 tap3 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass4 aux_sel sel4 tap4 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass5 aux_sel sel5 tap5 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass6 aux_sel sel6 tap6 vss sg13_lv_nmos w=46u l=0.13u ng=23
+xpass7 aux_sel sel7 tap7 vss sg13_lv_nmos w=46u l=0.13u ng=23
+
+* pull-downs that hold aux_sel and vb_aux at vss when off
 xsel_off aux_sel aux_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xaux_off vb_aux aux_on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 

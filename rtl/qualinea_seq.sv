@@ -2,7 +2,7 @@
 
 // Power-up sequencer for the transmit driver. When en is seen high, the bias
 // nodes are fast-charged for eight clock cycles, then the cascodes are switched
-// on, and ready is raised once the settle comparator agrees and at least ten
+// on, and ready is raised once the settle comparator agrees and at least eleven
 // cycles have passed. Dropping en or rst_n clears every output asynchronously,
 // and the driver then powers down without needing the clock.
 
@@ -17,11 +17,14 @@ module qualinea_seq (
     output logic ready
 );
 
-    // ready waits ten cycles after cas_on, because the fast-charge ramp of
-    // vb_main kicks vb_aux up and the comparator watches vb_main only
+    // ready waits eleven cycles after cas_on, because the comparator watches
+    // vb_main only. Switching the cascodes on kicks vb_aux by 10 to 14 mV, and
+    // at ss and 1.08 V the slow tail of vb_main drags it through the auxiliary
+    // gate coupling; eleven cycles bring it within 2 mV at every corner and
+    // crossing.
     localparam logic [4:0] CHARGE_END = 5'd7;
     localparam logic [4:0] CASCODE_ON = 5'd8;
-    localparam logic [4:0] READY_MIN  = 5'd18;
+    localparam logic [4:0] READY_MIN  = 5'd19;
 
     logic       reset_meta;
     logic       reset_sync_n;

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Sequencer benches in Icarus: seq_bench (around the model) and seq_reset."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -10,10 +11,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# nominal RF set for the sequencer bench, 12 dB gain and weak odd-order terms
-RF_NOMINAL = {"a1_re": 10 ** (12 / 20), "a1_im": 0.0, "a3_re": -0.5, "a3_im": 0.0,
-              "a5_re": 0.0, "a5_im": 0.0, "idd_ma": 10.0}
-RF_SHARED = {"sat_amp": 1.0, "sat_order": 2.0, "idd_off_ua": 0.1}
+# RF sets for the sequencer bench, one for every trim code and one for aux off
+# The aux-off set is 1 dB lower with a stronger third-order term, so that the
+# bench sees aux_en in the output.
+RF_AUX_ON = {"a1_re": 10 ** (12 / 20), "a1_im": 0.0, "a3_re": -0.5, "a3_im": 0.0,
+             "a5_re": 0.0, "a5_im": 0.0, "idd_ma": 10.0}
+RF_AUX_OFF = {"a1_re": 10 ** (11 / 20), "a1_im": 0.0, "a3_re": -2.0, "a3_im": 0.0,
+              "a5_re": 0.0, "a5_im": 0.0, "idd_ma": 8.0}
+RF_SHARED = {"sat_amp": 1.0, "sat_order": 2.0, "clamp_power_w": 1.0, "idd_off_ua": 0.1}
 
 
 def run(command, folder, log_name):
@@ -33,18 +38,26 @@ def figure(output, name):
     return int(values[0])
 
 
-def seq_bench(folder):
+def settle_fit(folder):
     settle = folder / "settle.txt"
     run([sys.executable, str(ROOT / "model" / "settle_fit.py"), "--out", str(settle),
          "--dir", str(folder)], folder, "settle_fit.log")
+    return settle
 
-    params = folder / "model_params.txt"
-    lines = ["# sequencer bench parameters, written by tb/run_seq.py"]
+
+def write_params(settle, params, header):
+    lines = [header]
     lines += [line for line in settle.read_text().split("\n") if line and not line.startswith("#")]
-    for code in [str(k) for k in range(8)] + ["off"]:
-        lines += [f"{name}_{code} {value:.6g}" for name, value in RF_NOMINAL.items()]
+    for code, rf in [(str(k), RF_AUX_ON) for k in range(8)] + [("off", RF_AUX_OFF)]:
+        lines += [f"{name}_{code} {value:.6g}" for name, value in rf.items()]
     lines += [f"{name} {value:.6g}" for name, value in RF_SHARED.items()]
     params.write_text("\n".join(lines) + "\n")
+
+
+def seq_bench(folder):
+    settle = settle_fit(folder)
+    params = folder / "model_params.txt"
+    write_params(settle, params, "# sequencer bench parameters, written by tb/run_seq.py")
 
     sources = [ROOT / "tb" / "qualinea_seq_tb.sv", ROOT / "rtl" / "qualinea_seq.sv",
                ROOT / "model" / "qualinea_model.sv"]
@@ -60,6 +73,19 @@ def seq_bench(folder):
     print(f"failures = {figure(output, 'failures')}")
 
 
+# The bench test in tests/ reads a committed parameter file instead of running
+# ngspice, and this writes it from a fresh settle fit at tt.
+def model_params(folder, out):
+    settle = settle_fit(folder)
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip()
+    if not commit:
+        raise SystemExit("run_seq: cannot read the commit")
+    write_params(settle, out, f"# sequencer bench parameters, written by "
+                              f"python3 tb/run_seq.py model_params --out {os.path.relpath(out, ROOT)} "
+                              f"at {commit}")
+
+
 def seq_reset(folder):
     sources = [ROOT / "tb" / "qualinea_seq_reset_tb.sv", ROOT / "rtl" / "qualinea_seq.sv"]
     run(["iverilog", "-g2012", "-o", "seq_reset.vvp"] + [str(s) for s in sources], folder, "compile.log")
@@ -71,15 +97,23 @@ def seq_reset(folder):
 
 
 def main():
-    benches = {"seq_bench": seq_bench, "seq_reset": seq_reset}
-    if len(sys.argv) != 2 or sys.argv[1] not in benches:
-        raise SystemExit("usage: run_seq.py seq_bench|seq_reset")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["seq_bench", "seq_reset", "model_params"])
+    parser.add_argument("--out", help="parameter file to write (model_params only)")
+    arguments = parser.parse_args()
+    if (arguments.bench == "model_params") != bool(arguments.out):
+        parser.error("--out goes with model_params, and only with it")
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         folder.mkdir(parents=True, exist_ok=True)
     else:
         folder = Path(tempfile.mkdtemp(prefix="qualinea_seq_"))
-    benches[sys.argv[1]](folder)
+    if arguments.bench == "model_params":
+        model_params(folder, Path(arguments.out).resolve())
+    elif arguments.bench == "seq_bench":
+        seq_bench(folder)
+    else:
+        seq_reset(folder)
 
 
 if __name__ == "__main__":

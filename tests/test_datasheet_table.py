@@ -55,3 +55,13 @@ def test_garbled_and_missing_fail(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert build(tmp_path, "garbled.csv")[0] == 1
     assert build(tmp_path, "absent.csv")[0] == 1
+
+
+def test_source_follows_the_row():
+    rows = [{"name": "bias_filter", "about": "filter", "figure": "seq_bench.tau_main_ns"},
+            {"name": "sequencer_bench", "about": "bench", "figure": "seq_bench.failures"},
+            {"name": "gain", "about": "gain", "figure": "twotone.gain_db"}]
+    lines = datasheet_table.table(rows, {})
+    sources = [line[-1] for line in lines[1:]]
+    assert sources == ["bias blocks schematic, ngspice transient", "RTL and model, Icarus",
+                       "extracted core, other blocks schematic"]

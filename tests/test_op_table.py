@@ -45,6 +45,45 @@ def test_low_margins_are_bold_and_listed():
     assert "bias_cfeed (49.9 mV at ss_cold)" in page
 
 
+def test_pass_resistances_by_code_and_condition():
+    page = EXPECTED.read_text()
+    table = page.split("Tap selector")[1]
+    assert "   * - 4 (tap4)\n     - 0.0460\n     - 1.71\n" in table
+    assert "   * - 0 (tap0)\n     - 0.0426\n     - 1.04\n" in table
+    assert "   * - 7 (tap7)\n     - 0.0490\n     - 2.58" in table
+
+
+def test_missing_pass_fails(case, tmp_path):
+    edit(case / SS_LOG, "pass4_kohm = 1.70878\n", "")
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "no pass4_kohm")
+
+
+def test_misnamed_pass_fails(case, tmp_path):
+    edit(case / TT_LOG, "pass4_kohm = ", "pas4_kohm = ")
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "no pass4_kohm")
+
+
+def test_garbled_pass_value_fails(case, tmp_path):
+    edit(case / SS_LOG, "pass4_kohm = 1.70878", "pass4_kohm = 1.70.878")
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "unparsed value")
+
+
+def test_pass_without_value_fails(case, tmp_path):
+    edit(case / TT_LOG, "pass7_kohm = 0.0489745", "pass7_kohm =")
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "unparsed line")
+
+
+def test_pass_not_positive_fails(case, tmp_path):
+    edit(case / SS_LOG, "pass0_kohm = 1.04373", "pass0_kohm = -1.04373")
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "pass0_kohm is not positive")
+
+
+def test_code_sweep_cut_short_fails(case, tmp_path):
+    log = case / TT_LOG
+    log.write_text(log.read_text().split("pass5_kohm")[0])
+    assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "no pass5_kohm, pass6_kohm, pass7_kohm")
+
+
 def test_missing_log_fails(case, tmp_path):
     (case / SS_LOG).unlink()
     assert_fails(run(case, tmp_path / "page.rst"), tmp_path / "page.rst", "no op run")

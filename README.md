@@ -120,7 +120,7 @@ Both build the sequencer, draw the matched core (`make layout`) and extract it (
 | `make touchstone` | the sparam bench at each corner, written to doc/sparam as Touchstone files |
 | `make plots` | the datasheet plots in doc/plots (measure/datasheet_plots.py), from the two targets above and a model trace under the sequencer RTL |
 
-The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 with ngspice's `ivlng` co-simulation library, KLayout with its Python module, Magic, Python 3.11, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The Python packages are in `requirements.txt` and are installed by both commands.
+The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Icarus Verilog 13 with ngspice's `ivlng` co-simulation library, KLayout with its Python module, Magic, Netgen, Yosys (with `read_slang`), OpenROAD with OpenSTA (`sta`), OpenROAD-flow-scripts under `FLOW_HOME`, GNU Make, Python 3.11, and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off. The Python packages are in `requirements.txt` and are installed by both commands.
 
 The sequencer goes through the stock OpenROAD flow on ihp-sg13g2 with `bash flow/run.sh` (flow/config.mk and flow/constraint.sdc), which is the seq_flow bench. On 3 cores the flow took 65 s of wall time and 95 s of CPU time for 59 cells. The flow's own `make lvs` fails as installed, so the flow stops at its final reports and OpenSTA reads the slack at each corner.
 

@@ -13,8 +13,10 @@ The simulator cases were written by ngspice 45 and are read by the measurement t
 | `crossings_small/`, `crossings_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_crossings_table.py` |
 | `centroid_good.txt`, `centroid_wrong_order.txt`, `centroid_unmirrored.txt`, `centroid_garbled.txt`, `centroid_garbled_layout.dat` | written as test inputs | `tests/test_centroid.py` |
 | `flow_route.json`, `flow_route_missing.json`, `flow_sta_slow.txt`, `flow_sta_fast.txt`, `flow_sta_garbled.txt` | written as test inputs, in the form of the flow's route metrics and OpenSTA's `report_worst_slack` | `tests/test_flow_reports.py` |
-| `model_cubic.sv`, `model_params_garbled.txt`, `model_window_garbled.txt` | written as test inputs (a stand-in cubic model for the sweep testbench, a parameter file and a window with a damaged line) | `tests/test_fit.py` |
+| `model_cubic.sv`, `model_params_garbled.txt`, `model_window_garbled.txt`, `model_params_synthetic.txt`, `model_single_garbled.txt` | written as test inputs (a stand-in cubic model for the sweep testbench, a parameter file and a window with a damaged line, a synthetic parameter set whose a5 would turn the gain back up without the clamp, a damaged single-tone sweep) | `tests/test_fit.py` |
 | `datasheet_small/` | written as test inputs, a limits file, a configuration and values in the form that signoff writes | `tests/test_datasheet_table.py` |
+| `seq_cas_with_bias.patch`, `seq_cas_before_bias.patch`, `seq_charge_one_cycle.patch`, `seq_no_charge.patch` | written as test inputs, deliberate faults in the sequencer RTL | `tests/test_seq_bench.py` |
+| `seq_model_params.txt` | `python3 tb/run_seq.py model_params --out tests/cases/seq_model_params.txt` (runs the bias_settle fit at tt) | `tests/test_seq_bench.py` |
 
 The RC two-port is a 50 ohm series resistor into a 200 ohm resistor and a 1 pF capacitor in shunt, swept from 0.1 to 10 GHz in 100 linear points. Note that `wrs2p` writes nothing unless a vector named `Rbase` exists, so the deck sets it with `let`. Its K is 1.5 at every frequency (1 + 2 x 50 / 200).
 
