@@ -71,13 +71,43 @@ The passes carry no DC current, so vb_aux at code 4 is unchanged within 1 uV at 
 Wake-up and ready
 -----------------
 
-The sequencer raises bias_on and charge two clock cycles after en, holds charge for eight cycles, raises cas_on one cycle later, and raises ready once the comparator reports settled and at least seven cycles have passed since cas_on. At 32 MHz that puts ready 556 ns after en at every corner (wakeup bench, tt, ss_cold and ff_hot).
+The sequencer raises bias_on and charge two clock cycles after en, holds charge for eight cycles, raises cas_on one cycle later, and raises ready once the comparator reports settled and at least eleven cycles have passed since cas_on. At 32 MHz that puts ready 681 ns after en at every corner and crossing (wakeup bench).
 
-The comparator watches vb_main against the unfiltered mirror node vb_raw, with about 20 mV of offset. It cannot watch vb_aux, because neither an NMOS- nor a PMOS-input pair has input range at 0.37 to 0.47 V, and vb_aux sits at vss with aux_en low. With the fast charge working, vb_main reaches vb_raw during charge, and in the bias_settle run at tt settled is high from 172 ns after bias_on, 78 ns before charge falls. Its synchroniser is held clear while charge is high, so settled is seen two cycles after charge falls and the counter sets ready. The comparator decides only when vb_main lags the mirror. In the copy without fast charge it trips 414 ns after bias_on, still before the counter's 515 ns, so it holds ready back only if vb_main is slower than that, for example with a weak reference current. We record this plainly, since the comparator is a backstop that did not bind in any run of this release.
+The comparator watches vb_main against the unfiltered mirror node vb_raw, with about 20 mV of offset. It cannot watch vb_aux, because neither an NMOS- nor a PMOS-input pair has input range at 0.37 to 0.47 V, and vb_aux sits at vss with aux_en low. With the fast charge working, vb_main reaches vb_raw during charge, and in the bias_settle run at tt settled is high from 172 ns after bias_on, 78 ns before charge falls. Its synchroniser is held clear while charge is high, so settled is seen two cycles after charge falls and the counter sets ready. The comparator decides only when vb_main lags the mirror. In the copy without fast charge it trips 414 ns after bias_on, still before the counter's 640 ns, so it holds ready back only if vb_main is slower than that, for example with a weak reference current. The comparator is therefore a backstop that did not bind in any run of this release.
 
-What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains up by about 0.35 V, which couples through the auxiliary devices' gate-drain capacitance into the auxiliary gates and kicks vb_aux up by 10 to 14 mV. vb_aux then relaxes through its filter, whose 5 pF also sees the 2 pF coupling capacitors of the auxiliary gates through 2.6 kohm, with a time constant near 90 ns at tt. The row ``ready_aux_bias`` holds vb_aux at the ready edge within 2 mV of the held copy's. In the wakeup bench on the present circuit vb_aux comes within 2 mV of the held copy 501 ns after en at tt, 344 ns at ss_cold and 450 ns at ff_hot, so the seven cycles after cas_on (556 ns) leave 1.12, 1.36 and 0.37 mV at the ready edge. Six cycles (525 ns) would leave 1.6 mV at tt, too close to the limit for the crossings, and five (494 ns) would miss it at tt. The 500 ns that we aimed at therefore needs a smaller cascode kick or a faster vb_aux filter, and stays an open item. At the ready edge with the tone from en, the output sits 0.020, 0.046 and 0.003 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
+What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains up by about 0.35 V, which couples through the auxiliary devices' gate-drain capacitance into the auxiliary gates and kicks vb_aux up by 10 to 14 mV. vb_aux then relaxes through its filter, whose 5 pF also sees the 2 pF coupling capacitors of the auxiliary gates through 2.6 kohm, with a time constant near 90 ns at tt. The same coupling capacitors tie vb_aux to vb_main, whose filter is slow on purpose (the row ``bias_filter`` holds its time constant at 70 ns or more), so while vb_main creeps up after charge it drags vb_aux with it. That is worst with slow transistors at 1.08 V and 85 C, where vb_main is still 20 mV low when cas_on rises. In the wakeup bench vb_aux stays within 2 mV of the held copy from these times after en:
 
-The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en, reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which leaves the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB).
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Within 2 mV from
+     - At the ready edge (681 ns)
+   * - tt
+     - 500 ns
+     - 0.34 mV
+   * - ss_cold
+     - 344 ns
+     - 0.25 mV
+   * - ff_hot
+     - 450 ns
+     - 0.04 mV
+   * - ss, 1.08 V, 85 C
+     - 641 ns
+     - 1.56 mV
+   * - ss, 1.32 V, -40 C
+     - 563 ns
+     - 0.85 mV
+   * - ff, 1.08 V, 85 C
+     - 450 ns
+     - 0.07 mV
+   * - ff, 1.32 V, -40 C
+     - 437 ns
+     - 0.004 mV
+
+The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. At the ready edge with the tone from en, the output sits 0.014, 0.027 and 0.005 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
+
+The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which puts the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. HALF_STEP_SENTENCE
 
 The auxiliary path as a phasor
 ------------------------------
