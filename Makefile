@@ -43,7 +43,7 @@ $(BUILD)/extracted/qualinea_core_merged.spice: $(BUILD)/layout/qualinea_core.gds
 	  $(BUILD)/extracted/qualinea_core.spice $@
 
 # Typical-corner benches
-TT_BENCHES := twotone convergence replica_loop sparam wakeup shutdown compression noise
+TT_BENCHES := twotone convergence replica_loop sparam wakeup wakeup_edge shutdown compression noise
 
 run: setup rtl layout extract
 	signoff sim signoff/qualinea.toml $(TT_BENCHES) --corner tt --samples 0

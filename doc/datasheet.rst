@@ -65,7 +65,7 @@ When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, w
 Wake-up
 -------
 
-The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots``, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit 0f68cd8. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at every corner and crossing, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready).
+The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots`` on commit 94abdc8, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit CI_COMMIT. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at every corner and crossing, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready).
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ The event times below come from the model run under the sequencer RTL (tb/wakeup
    * - cas_on rises
      - 322 ns
    * - ready rises
-     - 635 ns (model with the RTL), 650 ns (transistors)
+     - 666 ns (model with the RTL), 681 ns (transistors)
    * - RF tone applied by the bench
      - 950 ns
    * - output within 0.5 dB of its settled value
@@ -97,35 +97,35 @@ The table holds every row of the specification and of the project, with its limi
 Model
 -----
 
-The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \|x\|\ :sup:`2` x + a5 \|x\|\ :sup:`4` x), followed by a Rapp limiter that alone carries compression. Here x is the input wave and y the output wave in square-root watts, a1, a3 and a5 are complex and chosen by the trim code or by aux_en, and s(t) is the gain of the bias state during wake-up. Near the cancellation null a cubic alone would put OIP3 about 3 dB high, so a3 and a5 at the held code are fitted from two-tone windows at -35 and -20 dBm, either side of the -25 dBm comparison drive. The other codes take their terms from DC derivative sweeps of the extracted core, calibrated by those windows. The limiter comes from a single tone stepped from -20 to +6 dBm, and the wake-up time constants from a transient of the bias blocks alone. The model bench then compares the model's OIP3 at -25 dBm a tone and code 4 with a separate transistor window.
+The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \|x\|\ :sup:`2` x + a5 \|x\|\ :sup:`4` x), followed by a Rapp limiter. Here x is the input wave and y the output wave in square-root watts, a1, a3 and a5 are complex and chosen by the trim code or by aux_en, and s(t) is the gain of the bias state during wake-up. a1, a3 and a5 of codes 0, 4 and 7 and of aux off are fitted from two-tone windows at -35 and -20 dBm, either side of the -25 dBm comparison drive, and the other codes are interpolated linearly against their running vb_aux. Above the peak envelope power of the -20 dBm window the power term is held, and the limiter, fitted to a single tone stepped from -20 to +6 dBm, acts only above that point, so the output rises with drive everywhere. The wake-up time constants and the two kicks of vb_aux come from a transient of the bias blocks alone. The model bench compares the model's OIP3 at -25 dBm a tone at codes 4 and 0 with separate transistor windows, and its P1dB with the stepped single tone.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Model OIP3 (dBm)
-     - Transistor OIP3 (dBm)
-     - Error (dB)
+     - OIP3 error, code 4 (dB)
+     - OIP3 error, code 0 (dB)
+     - P1dB error (dB)
    * - tt
-     - 27.45
-     - 27.58
-     - 0.13
+     - 0.091
+     - 0.066
+     - 0.076
    * - ss_cold
-     - 25.18
-     - 25.16
-     - 0.019
+     - 0.008
+     - 0.036
+     - 0.083
    * - ff_hot
-     - 26.07
-     - 26.08
-     - 0.005
+     - 0.093
+     - 0.098
+     - 0.021
 
-These figures come from ``make model-corners`` on commit 3d2af2a. CI runs the model bench at tt only, where the row model_agreement applies, and its figure is in the table above. The model costs five two-tone windows, ten operating-point transients, nine DC sweeps, one stepped single tone and one bias transient a corner, about 5 CPU minutes.
+These figures come from ``make model-corners`` on the working tree that became commit 94abdc8. CI runs the model bench at tt only, where the rows model_agreement, model_agreement_end, model_p1db and model_monotonic apply, and its figures are in the table above. The model costs ten two-tone windows, ten operating-point transients, one stepped single tone and one bias transient a corner, about 8 CPU minutes.
 
-The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' three windows and the stepped single tone as points.
+The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' windows and the stepped single tone as points.
 
 .. image:: plots/power.png
 
-The full sweep at every code and corner is too long for CI, so it uses the model. The model's IMD3 improvement at -25 dBm a tone against the trim code follows. Note that the model's per-code terms come from DC sweeps, which move the cubic smoothly with the code, so they do not show the null that the transistor search finds. ``make trim-track`` found the best transistor code at 4 at tt and ss_cold, and at 2 at ff_hot (the Design notes, section Trim tracking).
+The full sweep at every code and corner is too long for CI, so it uses the model. The plot below gives the model's IMD3 improvement at -20 dBm a tone against the trim code at each corner, with the fitted transistor windows at codes 0, 4 and 7 as points. ``make trim-track`` on commit 0912a1c found the best transistor code at 4 at tt, 5 at ss_cold and 3 at ff_hot (the Design notes, section Trim tracking).
 
 .. image:: plots/trim.png
 

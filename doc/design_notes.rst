@@ -294,6 +294,22 @@ The code that an unheld search would pick at each corner and crossing is the des
 
 The tracking error runs from -3 to +2 codes, as on the first release, and the unheld best code lies within one code of the held one at seven of the nine conditions. The fast corners want less auxiliary current than tt, and the slow corner at high supply and cold wants more, which the replica, copying the auxiliary density alone, does not follow. Most curves are flat near their least value, so the penalty stays under 1 dB. The exception is again ss at 1.32 V and -40 C, whose null at code 6 is deep and narrow (17 dB at code 7 in the phasor study), while the held code gives 6.1 dB there. At ff, 1.08 V and 85 C the null is shallow at every code (the best code is only 0.3 dB better), and that crossing sets the least improvement of the design, near 3.5 dB.
 
+Sequencer bench
+---------------
+
+The sequencer bench runs the RTL around the driver model in Icarus and checks every wake as it happens. charge must rise with bias_on and last exactly CHARGE_END + 1 clock cycles, cas_on must rise CASCODE_ON + 1 cycles after bias_on and after charge has fallen, and ready must follow cas_on and come no earlier than READY_MIN + 1 cycles after bias_on. Every output must clear within 0.1 ns of en or rst_n falling and stay low until the next wake. The bench reads these constants from the RTL, so a change of the wait needs no edit to it. Every wait in the bench has a time-out that counts as a failure, and a watchdog prints the count as a last resort.
+
+The model's vb_aux follows the two kicks fitted from the bias_settle run: the fast charge leaves it 1.5 % high at tt when charge falls, and the cascodes switching on add 2.0 %, both relaxing with tau_aux. The aux-off RF set is 1 dB below the trim set with a stronger third-order term, so the bench also checks that dropping aux_en while running moves the output onto the aux-off set and that raising it brings the output back.
+
+Four faults of the RTL are kept as test patches (``tests/test_seq_bench.py``), and each fails the bench on the final RTL: cas_on with bias_on (45 failures), cas_on one cycle before bias_on (37), charge for one cycle (14) and no charge at all (30, where the bench used to hang). The planted fault in which ready ignores settled gives 1 failure.
+
+Driver model
+------------
+
+The model takes a1, a3 and a5 of codes 0, 4 and 7, and of aux off, from two-tone windows at -35 and -20 dBm. The other codes are linear in each complex coefficient against their running vb_aux, which at tt rises 3.87 mV a code, so this is the same as linear in the code there. DC derivative sweeps, which the first model used, cannot follow the IM3 null, because the cancellation is a phasor sum at 2.4 GHz, and they ranked the codes the wrong way. Above the peak envelope power of the -20 dBm window, \|x\|\ :sup:`2` is held, so the polynomial cannot turn the gain back up, and a Rapp limiter scaled to unity there carries compression. A limiter acting at every drive added IM3 that the polynomial cancelled only at the two fit drives, 2.3 dB off at -25 dBm.
+
+The model bench at tt on commit 94abdc8 (``signoff sim``, run folder build/exp/f_model) gave 26.35 against 26.44 dBm of OIP3 at code 4 (0.09 dB), 23.72 against 23.79 dBm at code 0 (0.07 dB), and a P1dB of 5.79 against 5.87 dBm (0.08 dB), with the output rising with drive from -40 to +10 dBm at every code. Copies of the comparison window at the interpolated codes, run outside the benches, gave 24.98 against 25.34 dBm at code 2 and 26.01 against 26.31 dBm at code 5. ``make model-corners``, run on the working tree that became commit 94abdc8, gave errors of 0.008 and 0.036 dB at codes 4 and 0 at ss_cold and 0.093 and 0.098 dB at ff_hot.
+
 Simulated windows in CI
 -----------------------
 

@@ -157,3 +157,23 @@ vcas regulator slower than the fast charge
 ------------------------------------------
 
 The first regulator could source only about 160 uA into the 30 pF on vcas, because its pass device was 8 times a diode that the amplifier's 20 uA tail fed. vcas then took about 250 ns to rise, and while it was low the main mirror's cascode was off, its diode starved and vb_raw ran up, so vb_main overshot to 1.04 V under the fast charge at ss_cold. The coupling capacitors carried that into vb_aux, which was still 72 mV above the held copy 1.5 us later, and the wake-up bench read 2.5 dB at 1 us and 1.5 dB over the last 100 ns against the 0.5 and 0.05 dB rows. The tail was doubled and the pass device made 16 times its diode, which slews vcas by 1 V in about 50 ns, and vb_aux then settles within 1 mV of the held copy by 800 ns. The sink first kept its ratio of 8, which gave the amplifier a systematic offset at the regulator's low loop gain and raised the main drains by 28 mV at tt and 41 mV at ff_hot, so the sink is now 16 times its diode too.
+
+Tap decode with a NOR2 on aux_on_b
+----------------------------------
+
+The first one-hot decode was a NAND3 of the trim literals and a NOR2 with aux_on_b. In power-down the node between the NOR2's series PMOS devices floats, and the power-down operating point of the bias blocks failed at ss_cold. The decode is now a NAND4 of the three literals and aux_on with an inverter, whose output stages are always driven.
+
+Power-down operating point with the wide passes
+-----------------------------------------------
+
+With the eight 46 um passes, the power-down operating point of the wake-up bench failed every stepping method and the transient fallback at ss 1.32 V -40 C, where the old tree and 16 um passes converged. The ladder floats in power-down between its off feed and sink, and the wide off passes tie it to aux_sel. Holding rep at vss in power-down did not help. The wake-up benches now put 10 Gohm instead of 1 Tohm from every node to ground, which converges at every corner and crossing and adds about 0.1 nA a node.
+
+Ready seven cycles after cas_on
+-------------------------------
+
+A wait of seven cycles after cas_on (ready 556 ns after en) left vb_aux within 2 mV of the held copy at the three corners (1.12, 1.36 and 0.37 mV), but 3.35 mV off at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C. There vb_main is still 10 to 20 mV low after charge, and as it creeps up through its slow filter the auxiliary gate coupling capacitors drag vb_aux along. The wait is now eleven cycles (681 ns), and both slow crossings are rows in CI. Shortening charge to six cycles instead left vb_aux 3.7 mV off at tt.
+
+Model limiter at every drive
+----------------------------
+
+The first per-code model kept its Rapp limiter active at every drive. The fitted curve is soft (order near 1.5), so it added IM3 at small drive that the polynomial cancelled only at the two fit drives, and the model's OIP3 at code 4 and -25 dBm came out 2.3 dB off. The polynomial alone was within 0.1 dB. The power term is now held above the -20 dBm window's peak envelope power, and the limiter acts only above that point.
