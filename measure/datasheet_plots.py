@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import fit  # noqa: E402
+import run_model  # noqa: E402
 import stability  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -96,21 +97,13 @@ def transistor_points(run):
 
 def read_single(path):
     """Model single-tone rows of the held code: pin and pout in dBm."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: file not found")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or line.startswith("#") or fields[0] != "4":
-            continue
-        try:
-            rows.append((float(fields[1]), float(fields[2])))
-        except (ValueError, IndexError):
-            raise PlotError(f"{path}:{number}: unparsed line") from None
-    if len(rows) < 2:
+    try:
+        rows = run_model.read_single(path).get("4")
+    except run_model.BenchError as error:
+        raise PlotError(str(error)) from None
+    if rows is None or len(rows) < 2:
         raise PlotError(f"{path}: no single-tone rows at code 4")
-    return np.array(rows)
+    return rows
 
 
 def read_fit_windows(path):
