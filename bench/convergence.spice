@@ -21,7 +21,10 @@ rsource_n source_n rfin_n 50
 xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled qualinea
 xload rfout_p rfout_n 0 host_load
 
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap
+* The decode stacks of the tap selector leave nodes between off devices, and at
+* -40 C the operating point otherwise falls back to a transient. 1 Tohm from
+* each node to ground adds about 1 pA a node.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e12
 
 .control
 set num_threads=1

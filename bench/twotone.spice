@@ -27,7 +27,10 @@ xload rfout_p rfout_n 0 host_load
 
 * Trapezoidal at a fixed 2.5 ps step reads IM3 within 0.03 dB of 1.25 ps;
 * gear at 5 ps reads noise (Two-tone step convergence in the design notes).
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap
+* The decode stacks of the tap selector leave nodes between off devices, and at
+* -40 C the operating point otherwise falls back to a transient. 1 Tohm from
+* each node to ground adds about 1 pA a node.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e12
 
 .control
 set num_threads=1

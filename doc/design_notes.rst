@@ -66,7 +66,7 @@ The width is set at ss_cold, where the selected gate sees 1.07 V and tap4 sits a
      - 0.061 kohm
      - 0.066 kohm
 
-The passes carry no DC current, so vb_aux at code 4 is unchanged within 1 uV at tt. In copies of the bias_settle deck run outside the benches to 4 us, vb_aux now settles after the fast charge with a 96 ns time constant at ss_cold (259 ns with the tree) and 83 ns at tt (89 ns). The shutdown current at ff_hot rose from 0.397 to 0.431 uA, because the wider off passes let the floating ladder sit lower (0.23 V), where the replica feed leaks a little more. The replica loop's phase margin at ss_cold went from 86 to 93 degrees.
+The passes carry no DC current, so vb_aux at code 4 is unchanged within 1 uV at tt. In copies of the bias_settle deck run outside the benches to 4 us, vb_aux now settles after the fast charge with a 96 ns time constant at ss_cold (259 ns with the tree) and 83 ns at tt (89 ns). The shutdown current at ff_hot rose from 0.397 to 0.431 uA, because the wider off passes let the floating ladder sit lower (0.23 V), where the replica feed leaks a little more. The replica loop's phase margin at ss_cold went from 86 to 93 degrees. The stacks of the unselected codes leave nodes between off devices, so the two-tone, convergence and wake-up benches put a large resistor from every node to ground to let their operating points converge at -40 C (Design failures).
 
 Wake-up and ready
 -----------------
@@ -107,7 +107,7 @@ What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains u
 
 The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. At the ready edge with the tone from en, the output sits 0.014, 0.027 and 0.005 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
 
-The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which puts the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. HALF_STEP_SENTENCE
+The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which puts the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup), and at ss_cold ready_db 0.02708 against 0.02710 dB (wakeup_edge), so these figures are converged well inside their limits.
 
 The auxiliary path as a phasor
 ------------------------------

@@ -177,3 +177,8 @@ Model limiter at every drive
 ----------------------------
 
 The first per-code model kept its Rapp limiter active at every drive. The fitted curve is soft (order near 1.5), so it added IM3 at small drive that the polynomial cancelled only at the two fit drives, and the model's OIP3 at code 4 and -25 dBm came out 2.3 dB off. The polynomial alone was within 0.1 dB. The power term is now held above the -20 dBm window's peak envelope power, and the limiter acts only above that point.
+
+Running-state operating point with the decode stacks
+----------------------------------------------------
+
+With the NAND4 decode, the running-state operating point of the two-tone and convergence benches failed every stepping method at ss_cold, at ss 1.32 V -40 C and in the ss_cold mismatch samples, and ngspice fell back to a transient, which the old binary tree did not need. The figures of that CI run (commit 31bbfbf) matched the previous release's within 0.01 dB, but a fallback leaves no guarantee that a node has settled. The stacks of the unselected codes leave nodes between off devices, which at -40 C are tied only by gmin. Both benches now put 1 Tohm from every node to ground, as the wake-up benches do, and the operating point converges by gmin stepping at those conditions.
