@@ -60,12 +60,12 @@ Pins
 Power-down
 ----------
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.40 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit 0f68cd8).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that could turn a device on is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.43 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit dcc76aa).
 
 Wake-up
 -------
 
-The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots`` on commit 94abdc8, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit CI_COMMIT. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at every corner and crossing, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready).
+The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots`` on commit 94abdc8, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit dcc76aa. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at every corner and crossing, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready).
 
 .. list-table::
    :header-rows: 1

@@ -313,7 +313,7 @@ The model bench at tt on commit 94abdc8 (``signoff sim``, run folder build/exp/f
 Simulated windows in CI
 -----------------------
 
-CI's time is counted in simulated windows and time points, because seconds depend on the machine and on what else runs on it. A two-tone window is 30 ns of settling and 20 ns of reading at a fixed 2.5 ps step, 20,000 points. The counts below are those of the clean-clone CI run on commit 0f68cd8, whose run folders give the wall time of each run (on 8 cores, with other simulations sharing the machine for its first 15 minutes). The model, sequencer and flow rows keep the figures of the CI run on commit 3d2af2a, whose commands have not changed.
+CI's time is counted in simulated windows and time points, because seconds depend on the machine and on what else runs on it. A two-tone window is 30 ns of settling and 20 ns of reading at a fixed 2.5 ps step, 20,000 points. The counts and wall times below are those of the clean-clone CI run on commit dcc76aa, on an otherwise idle machine with 8 cores, taken from the times of each run folder.
 
 .. list-table::
    :header-rows: 1
@@ -325,42 +325,46 @@ CI's time is counted in simulated windows and time points, because seconds depen
    * - twotone
      - tt, ss_cold, ff_hot; the four crossings; 8 samples at tt, 8 at ss_cold, 4 at ff_hot and 4 at ff 1.08 V 85 C
      - 86 windows: the tt search walk takes 3 or 4 windows a die (about 30 over the 8 samples), every other run 1, and each run adds its aux-off window
-     - 3118 s
+     - 2791 s
    * - convergence
      - tt, ss_cold, ff_hot
      - 12 window equivalents: one window at 2.5 ps, one at 1.25 ps (two windows' cost) and one at -35 dBm a corner
-     - 451 s
+     - 426 s
    * - wakeup
+     - tt, ss_cold, ff_hot, ss 1.08 V 85 C and ss 1.32 V -40 C
+     - 5 transients of 41,000 to 45,000 points, each with two copies of the analog top and the sequencer in d_cosim
+     - 790 s
+   * - wakeup_edge
      - tt, ss_cold, ff_hot
-     - 3 transients of 150,000 points, each with three copies of the analog top and the sequencer in d_cosim
-     - 4745 s
+     - 3 transients with the tone from en, stopped at the ready edge (about 680 ns near a 5 ps step), each with two copies of the analog top and the sequencer
+     - 1570 s
    * - compression
      - tt
      - up to 17 stepped 40 ns transients at 5 ps, stopping at the 1 dB point
-     - 189 s
+     - 168 s
    * - shutdown, sparam, noise, replica_loop, vcas_loop, bias_startup
      - 3 corners each (noise at tt)
      - one 1 us transient at a 1 ns step, two supply-ramp transients of the bias blocks, or small-signal sweeps
-     - 42 s
+     - 46 s
    * - model
      - tt
-     - 5 windows (code 4 and aux off at -35 and -20 dBm for the fit, code 4 at -25 dBm for the comparison), 10 operating-point transients of 200 ns, 9 DC sweeps of the core, one single tone stepped over 14 powers, and one bias block transient
-     - 161 s (5.4 CPU minutes)
+     - 10 windows (codes 0, 4 and 7 and aux off at -35 and -20 dBm for the fit, codes 4 and 0 at -25 dBm for the comparison), 10 operating-point transients of 200 ns, one single tone stepped over 14 powers, and one bias block transient, one ngspice at a time
+     - 491 s (8.2 CPU minutes)
    * - seq_bench, seq_reset
      - once each
-     - one bias block transient of 1.5 us, then Icarus
-     - 63 s
+     - one bias block transient of 1.2 us, then Icarus
+     - 43 s
    * - seq_flow
      - once
-     - the stock OpenROAD flow on 59 cells, then OpenSTA at the slow and fast corners
-     - 67 s on 3 cores (106 CPU seconds)
+     - the stock OpenROAD flow on the sequencer, then OpenSTA at the slow and fast corners
+     - 38 s
    * - faults of qualinea
      - bias_filter (seq_bench once), stability_k (sparam at 3 corners), sequencer_bench (seq_bench once)
      - two bias block transients and three small-signal sweeps
-     - about 2 minutes
+     - about 1 minute
    * - qualinea_core
      - tt, ss_cold, ff_hot, and the layout fault
      - DRC, LVS, extraction and one AC sweep a corner
      - under 1 minute
 
-The whole CI run took 30.4 minutes of wall time and 139.5 minutes of CPU time (user), so a machine with two cores needs a little over 70 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The wake-up bench is the longest single run (about 26 minutes, and up to 29 with the machine shared), so its time-out is raised to 50 minutes, and it sets the wall time on 8 cores. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets. The settle and drift figures compare two copies of the analog top inside one run, and a copy of the ss_cold wake-up deck from the CI run on commit 0f68cd8, run again at a 5 ps step (half the bench's 10 ps), gave ready_db 0.0724 dB, settle_db 0.0013 dB and drift_db 0.0049 dB, against 0.0723, 0.0013 and 0.0049 dB at 10 ps, so the figures are converged to within 0.0001 dB. ss_cold has the largest ready_db of the three corners.
+The whole CI run took 19.8 minutes of wall time and 109.7 minutes of CPU time (user), so a machine with two cores needs about 55 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The first CI run of this release (commit 31bbfbf) took 106.3 CPU minutes. The longest single runs are the wakeup_edge runs (under 9 minutes each) and the model bench (8 minutes), a third or less of signoff's default 30-minute time-out, so no bench sets its own time-out any more. The wake-up benches took 79 minutes on the previous release, with three copies of the analog top at a fixed 10 ps step over 1.5 us in one run. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets.

@@ -1,7 +1,7 @@
 Power-down levels
 =================
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. Only the ladder floats, between a feed and a sink that are both off. The shutdown bench measures the supply current once this state has settled (0.37 uA at ff_hot in the CI run of commit f39471a).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. Only the ladder floats, between a feed and a sink that are both off. The shutdown bench measures the supply current once this state has settled (0.43 uA at ff_hot in the CI run of commit dcc76aa).
 
 .. list-table::
    :header-rows: 1

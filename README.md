@@ -26,74 +26,81 @@ clk, rst_n, en --> sequencer --> bias_on, charge, cas_on;  settled --> ready
 
 ## Results
 
-The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged, and the hand-calculated source return of 0.20 ohm a side placed at the main sources). The other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The figures below come from the clean-clone CI run of commit 0f68cd8 (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic was not simulated for this release, and the rows that compare a woken copy with a held copy give the largest figure over the corners.
+The matched core is drawn, and every row of `signoff run signoff/qualinea.toml` runs on its extraction (capacitance only, parallel fingers merged, and the hand-calculated source return of 0.20 ohm a side placed at the main sources). The other blocks are schematics with estimated wire loads, which is why signoff's table calls every status "on the schematic". The figures below come from the clean-clone CI run of commit dcc76aa (spec table in `build/signoff/qualinea/spec/table.md`), worst over tt, ss_cold and ff_hot unless a corner is named. The schematic was not simulated for this release, and the rows that compare a woken copy with a held copy give the largest figure over the corners.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Power gain at 2.4 GHz | at least 10 | 11.949 dB | ff_hot | met |
-| Output third-order intercept | at least 13 | 24.898 dBm | ss_cold | met |
-| IMD3 with the auxiliary pair biased, below IMD3 with aux_en low, on the same bench | at least 3 | 10.489 dB | ss_cold | met |
+| Power gain at 2.4 GHz | at least 10 | 11.948 dB | ff_hot | met |
+| Output third-order intercept | at least 13 | 24.902 dBm | ss_cold | met |
+| IMD3 with the auxiliary pair biased, below IMD3 with aux_en low, on the same bench | at least 3 | 10.497 dB | ss_cold | met |
 | DC power | at most 28 | 25.78 mW | tt | met |
-| Output third-order intercept, mismatch samples at typical | at least 13 | 25.342 dBm | tt sample 2 | met |
-| IMD3 improvement, mismatch samples at typical | at least 3 | 9.023 dB | tt sample 2 | met |
+| Output third-order intercept, mismatch samples at typical | at least 13 | 25.665 dBm | tt sample 1 | met |
+| IMD3 improvement, mismatch samples at typical | at least 3 | 9.4005 dB | tt sample 1 | met |
 | Rollett stability factor K, least from 0.1 to 10 GHz | at least 1 | 2.6741 | ff_hot | met |
 | Determinant \|delta\|, greatest from 0.1 to 10 GHz | at most 1 | 0.97884 | ff_hot | met |
 | Whole circuit, woken by the sequencer, gain of the settled tone | at least 10 | 12.275 dB | tt | met |
 | Whole circuit, woken by the sequencer, gain of the settled tone | at least 10 | 12.008 dB | ff_hot | met |
-| Ready asserted after enable | at most 1000 | 650.17 ns | ss_cold | met |
-| Output amplitude at 1 us after enable, distance from its settled value | at most 0.5 | 0.0072 dB | tt | met |
-| Shutdown current of the analog blocks | at most 5 | 0.39674 uA | ff_hot | met |
-| Model OIP3 against the transistors | at most 1.5 | 0.0866 dB | tt | met |
-| Sequencer bench failures, around the model | 0 | 0 | tt | met |
-| Unknown outputs after reset, in Icarus | 0 | 0 | tt | met |
-| Routing violations of the sequencer | 0 | 0 | tt | met |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 28.907 ns | tt | met |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1239 ns | tt | met |
-| Output 1 dB compression point | at least 5 | 5.8796 dBm | tt | met (stretch) |
+| Ready asserted after enable | at most 1000 | 681.85 ns | ff_hot | met |
+| Output amplitude at 1 us after enable, distance from its settled value | at least 0, at most 0.5 | 0.0086795 dB | ss_cold | met |
+| Shutdown current of the analog blocks | at most 5 | 0.43121 uA | ff_hot | met |
+| Model OIP3 against the transistors | at least 0, at most 1.5 | 0.0907 dB | tt | met |
+| Sequencer bench failures, around the model | at most 0 | 0 | tt | met |
+| Unknown outputs after reset, in Icarus | at most 0 | 0 | tt | met |
+| Routing violations of the sequencer | at most 0 | 0 | tt | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 29.499 ns | tt | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1107 ns | tt | met |
+| Output 1 dB compression point | at least 5 | 5.8787 dBm | tt | met (stretch) |
 | Noise figure at 2.4 GHz, from .noise | at most 7 | 5.4573 dB | tt | met (stretch) |
-| Aux-on IM3 at the held code, at the two-tone step against half that step | at most 0.5 | 0.0069 dB | ff_hot | met |
-| Fall of IM3 for 10 dB less drive, at the held code | at least 28, at most 32 | 32.138 dB | ff_hot | missed |
+| Aux-on IM3 at the held code, at the two-tone step against half that step | at least 0, at most 0.5 | 0.0127 dB | ff_hot | met |
+| Fall of IM3 for 10 dB less drive, at the held code | at least 28, at most 32 | 32.205 dB | ff_hot | missed |
 | Power gain at 1.08 V and 85 C | at least 10 | 10.62 dB | ss_cold 1.08 V 85 C | met |
-| IMD3 improvement at 1.08 V and 85 C | at least 3 | 3.5007 dB | ff_hot 1.08 V 85 C | met |
+| IMD3 improvement at 1.08 V and 85 C | at least 3 | 3.5016 dB | ff_hot 1.08 V 85 C | met |
 | Power gain at 1.32 V and -40 C | at least 10 | 12.882 dB | ss_cold 1.32 V -40 C | met |
-| IMD3 improvement at 1.32 V and -40 C | at least 3 | 6.3222 dB | ss_cold 1.32 V -40 C | met |
-| IMD3 improvement at the held code, design target | at least 6 | 10.489 dB | ss_cold | met |
-| IMD3 improvement at the held code, 1.08 V and 85 C, design target | at least 6 | 3.5007 dB | ff_hot 1.08 V 85 C | missed |
-| IMD3 improvement at the held code, 1.32 V and -40 C, design target | at least 6 | 6.3222 dB | ss_cold 1.32 V -40 C | met |
-| Upper against lower IM3 product with the auxiliary pair biased | at most 3 | 4.9628 dB | ff_hot | missed |
-| Output third-order intercept, mismatch samples at ss_cold with the held code | at least 13 | 24.051 dBm | ss_cold sample 7 | met |
-| IMD3 improvement, mismatch samples at ss_cold with the held code | at least 3 | 8.68 dB | ss_cold sample 7 | met |
-| Output third-order intercept, mismatch samples at ff_hot with the held code | at least 13 | 25.591 dBm | ff_hot sample 2 | met |
-| IMD3 improvement, mismatch samples at ff_hot with the held code | at least 3 | 8.5009 dB | ff_hot sample 2 | met |
-| IMD3 improvement, mismatch samples at ff, 1.08 V and 85 C with the held code | at least 3 | 3.0057 dB | ff_hot 1.08 V 85 C sample 2 | met |
-| Code found by the search against the code held at the other corners | 0 | 0 | tt | met |
-| Rollett stability factor K of the common-mode two-port, least from 0.1 to 10 GHz | at least 1 | 3.7049 | tt | met |
-| Output amplitude over the last 100 ns against the copy held at its running point | at most 0.05 | 0.0061 dB | tt | met |
-| Output amplitude over the 10 ns before ready rises, tone from en, against the copy held at its running point | at most 0.5 | 0.072 dB | ss_cold | met |
-| Highest voltage on the iref pin during power-down and wake-up, against the lowest supply | at most 1.08 | 0.48785 V | ss_cold | met |
-| Peak drain-source voltage of the main and cascode devices when the driver powers down | at most 1.5 | 1.0485 V | ff_hot | met |
-| Peak drain-source voltage of the cascode at the 1 dB compression point | at most 1.5 | 1.5661 V | tt | missed (stretch) |
-| Phase margin of the replica loop that sets vb_aux | at least 45 | 86.107 deg | ss_cold | met |
-| Time constant of vb_main behind its filter, fitted for the model from the bias block run | at least 70 | 95.363 ns | tt | met |
-| Main mirror current 2 us after a supply ramp of 10 ns and of 10 us, against its operating point | at least 0.98, at most 1.02 | 0.99972 | ss_cold | met |
+| IMD3 improvement at 1.32 V and -40 C | at least 3 | 6.3052 dB | ss_cold 1.32 V -40 C | met |
+| IMD3 improvement at the held code, design target | at least 6 | 10.497 dB | ss_cold | met |
+| IMD3 improvement at the held code, 1.08 V and 85 C, design target | at least 6 | 3.5016 dB | ff_hot 1.08 V 85 C | missed |
+| IMD3 improvement at the held code, 1.32 V and -40 C, design target | at least 6 | 6.3052 dB | ss_cold 1.32 V -40 C | met |
+| Upper against lower IM3 product with the auxiliary pair biased | at least 0, at most 3 | 5.0001 dB | ff_hot | missed |
+| Output third-order intercept, mismatch samples at ss_cold with the held code | at least 13 | 23.651 dBm | ss_cold sample 6 | met |
+| IMD3 improvement, mismatch samples at ss_cold with the held code | at least 3 | 8.2014 dB | ss_cold sample 6 | met |
+| Output third-order intercept, mismatch samples at ff_hot with the held code | at least 13 | 25.858 dBm | ff_hot sample 1 | met |
+| IMD3 improvement, mismatch samples at ff_hot with the held code | at least 3 | 8.8642 dB | ff_hot sample 2 | met |
+| IMD3 improvement, mismatch samples at ff, 1.08 V and 85 C with the held code | at least 3 | 3.1385 dB | ff_hot 1.08 V 85 C sample 2 | met |
+| Code found by the search against the code held at the other corners | at least 0, at most 0 | 0 | tt | met |
+| Rollett stability factor K of the common-mode two-port, least from 0.1 to 10 GHz | at least 1 | 3.6906 | tt | met |
+| Output amplitude over the last 100 ns against the copy held at its running point | at least 0, at most 0.05 | 0.0078726 dB | ss_cold | met |
+| Output amplitude over the 10 ns before ready rises, tone from en, against the copy held at its running point | at least 0, at most 0.5 | 0.027097 dB | ss_cold | met |
+| vb_aux when ready rises, against the copy held at its running point | at least 0, at most 2 | 0.3447 mV | tt | met |
+| vb_aux when ready rises, against the copy held at its running point, 1.08 V and 85 C | at least 0, at most 2 | 1.5636 mV | ss_cold 1.08 V 85 C | met |
+| vb_aux when ready rises, against the copy held at its running point, 1.32 V and -40 C | at least 0, at most 2 | 0.8499 mV | ss_cold 1.32 V -40 C | met |
+| Highest voltage on the iref pin during power-down and wake-up, against the lowest supply | at most 1.08 | 0.48876 V | ss_cold | met |
+| Peak drain-source voltage of the main and cascode devices when the driver powers down | at most 1.5 | 1.0486 V | ff_hot | met |
+| Peak drain-source voltage of the cascode at the 1 dB compression point | at most 1.5 | 1.566 V | tt | missed (stretch) |
+| Phase margin of the replica loop that sets vb_aux | at least 45 | 90.725 deg | tt | met |
+| Model OIP3 against the transistors at trim code 0, -25 dBm a tone | at least 0, at most 1.5 | 0.0662 dB | tt | met |
+| Model output P1dB against the transistors' stepped single tone at the held code | at least 0, at most 1 | 0.0763 dB | tt | met |
+| Model single-tone output never falls with drive from -40 to +10 dBm, at every code and with aux off | at least 1 | 1 | tt | met |
+| Time constant of vb_main behind its filter, fitted for the model from the bias block run | at least 70 | 95.399 ns | tt | met |
+| Main mirror current 2 us after a supply ramp of 10 ns and of 10 us, against its operating point | at least 0.98, at most 1.02 | 0.99997 | ss_cold | met |
 | Phase margin of the vcas regulator loop | at least 45 | 58.572 deg | ff_hot | met |
 
-The held code is 4, and the tt search picks it on the extracted core. Three rows are open, each listed with its reason in `signoff/pending`: the fall of IM3 for 10 dB less drive at ff_hot (out of reach by analysis after three attempts), the 6 dB design target of the IMD3 improvement at ff 1.08 V 85 C, and the balance of the upper and lower IM3 products at tt and ff_hot. The stretch row on the cascode's Vds at the 1 dB point is printed and gates nothing.
+The held code is 4, and the tt search picks it on the extracted core. Three rows are open, each listed with its reason in `signoff/pending`: the fall of IM3 for 10 dB less drive at ff_hot (out of reach by analysis after three attempts), the 6 dB design target of the IMD3 improvement at ff 1.08 V 85 C, and the balance of the upper and lower IM3 products at tt and ff_hot. The stretch row on the cascode's Vds at the 1 dB point is printed and gates nothing. Ready comes 681 ns after en, where 500 ns was aimed at: the wait after cas_on is set by vb_aux at the slow 1.08 V crossing, and `signoff/pending` gives the reason and the attempts.
 
 How far the corners are, from the same CI run:
 
 | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Power gain (dB) | 12.24 | 12.12 | 11.95 |
-| OIP3 (dBm) | 26.44 | 24.9 | 26.9 |
-| IMD3 improvement (dB) | 10.64 | 10.49 | 10.62 |
-| Ready after en (ns) | 650.1 | 650.2 | 650.1 |
-| Output at the ready edge against the held copy (dB) | 0.0161 | 0.07227 | 0.005459 |
-| Output at 1 us from its settled value (dB) | 0.00718 | 0.001312 | 0.004831 |
+| OIP3 (dBm) | 26.44 | 24.9 | 26.91 |
+| IMD3 improvement (dB) | 10.64 | 10.5 | 10.64 |
+| Ready after en (ns) | 681.5 | 681.7 | 681.8 |
+| vb_aux at the ready edge against the held copy (mV) | 0.3447 | 0.2496 | 0.04 |
+| Output at the ready edge against the held copy (dB) | 0.01403 | 0.0271 | 0.005442 |
+| Output at 1 us from its settled value (dB) | 0.006996 | 0.008679 | 0.00477 |
 | Stability K, differential | 2.972 | 2.993 | 2.674 |
-| IM3 fall for 10 dB less drive (dB) | 31.77 | 30.89 | 32.14 |
+| IM3 fall for 10 dB less drive (dB) | 31.77 | 30.89 | 32.2 |
 | Gain at 1.08 V 85 C and at 1.32 V -40 C (dB) | | 10.62, 12.88 | 11.26, 13.38 |
-| IMD3 improvement at 1.08 V 85 C and at 1.32 V -40 C (dB) | | 10.19, 6.32 | 3.50, 6.70 |
+| IMD3 improvement at 1.08 V 85 C and at 1.32 V -40 C (dB) | | 10.19, 6.31 | 3.50, 6.70 |
 
 The design's key figure is how far the best code moves from the held code over the corners and crossings. `make trim-track` (on commit 0912a1c) finds the best code at 4 at tt, at 3 and 5 at the tt crossings, at 5 at ss_cold and ss 1.08 V 85 C, at 6 at ss 1.32 V -40 C, and at 3, 1 and 3 at ff_hot and its two crossings, so the held code is at most three codes from the best one. The design notes give the IM3 that each step costs, and the phasor study (`make phasor`) shows why: the auxiliary contribution at ff 1.08 V 85 C has about the right phase but is 8 dB too small against a main residual that grows at low supply.
 
