@@ -70,7 +70,7 @@ save en ready half iref mix_c mix_s mix_held_c mix_held_s xdut.vb_aux xheld.vb_a
 * Until the tone starts nothing is faster than the 1 ns clock edges, so the step
 * may grow to 1 ns there. From the tone on, the truncation error at reltol 1e-5
 * holds the step near 5 ps, below the 10 ps that the old fixed bound gave.
-tran 10p 1250n 0 1n
+tran 10p 1200n 0 1n
 
 * timing
 meas tran en_time when v(en)=v(half) rise=1
@@ -93,11 +93,11 @@ meas tran early_held_s integ v(mix_held_s) from=1095n to=1105n
 let early = 2/10n*sqrt(early_c^2 + early_s^2)
 let early_held = 2/10n*sqrt(early_held_c^2 + early_held_s^2)
 
-* amplitude over the last 100 ns, 100 to 200 ns after the tone starts
-meas tran late_c integ v(mix_c) from=1150n to=1250n
-meas tran late_s integ v(mix_s) from=1150n to=1250n
-meas tran late_held_c integ v(mix_held_c) from=1150n to=1250n
-meas tran late_held_s integ v(mix_held_s) from=1150n to=1250n
+* amplitude over the last 100 ns, 50 to 150 ns after the tone starts
+meas tran late_c integ v(mix_c) from=1100n to=1200n
+meas tran late_s integ v(mix_s) from=1100n to=1200n
+meas tran late_held_c integ v(mix_held_c) from=1100n to=1200n
+meas tran late_held_s integ v(mix_held_s) from=1100n to=1200n
 let late = 2/100n*sqrt(late_c^2 + late_s^2)
 let late_held = 2/100n*sqrt(late_held_c^2 + late_held_s^2)
 

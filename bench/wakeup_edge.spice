@@ -55,17 +55,20 @@ bmix_s mix_s 0 v=(v(rfout_p)-v(rfout_n))*sin(6.283185307*2.4e9*(time-en_at))
 bmix_held_c mix_held_c 0 v=(v(rfout_held_p)-v(rfout_held_n))*cos(6.283185307*2.4e9*(time-en_at))
 bmix_held_s mix_held_s 0 v=(v(rfout_held_p)-v(rfout_held_n))*sin(6.283185307*2.4e9*(time-en_at))
 
-* nodes that only off devices reach in power-down, as in the wake-up deck
-.option reltol=1e-5 method=gear rshunt=1e10
+* The figure is a ratio of two amplitudes that the same step carries alike, so
+* reltol 1e-4 is enough, and the step is bound at 10 ps (42 points a period of
+* the tone) from the start; 5 ps gives the same figure to 0.0001 dB. rshunt
+* holds the nodes that only off devices reach in power-down, as in the wake-up
+* deck.
+.option reltol=1e-4 method=gear rshunt=1e10
 
 .control
 set num_threads=1
 save en ready half mix_c mix_s mix_held_c mix_held_s
 
-* The run stops once ready has risen, or 1 us after en if it never does. From
-* the tone on, the truncation error at reltol 1e-5 holds the step near 5 ps.
+* The run stops once ready has risen, or 1 us after en if it never does.
 stop when v(ready) > 1
-tran 10p 1102n 0 1n
+tran 10p 1102n 0 10p
 
 * timing
 meas tran en_time when v(en)=v(half) rise=1

@@ -107,7 +107,7 @@ What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains u
 
 The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. At the ready edge with the tone from en, the output sits 0.014, 0.027 and 0.005 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
 
-The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 200 ns after the tone starts, which puts the last 100 ns 100 ns after it. The wakeup_edge bench applies the tone from en and stops once ready has risen. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup), and at ss_cold ready_db 0.02708 against 0.02710 dB (wakeup_edge), so these figures are converged well inside their limits.
+The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 150 ns after the tone starts, so the last 100 ns begin 50 ns after it, longer than the 30 ns that a two-tone window settles for. The wakeup_edge bench applies the tone from en and stops once ready has risen. Its figure is the ratio of two amplitudes that one step carries alike, so it runs at reltol 1e-4 with the step bound at 10 ps from the start, 42 points a period of the tone. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup). On the working tree after commit be1cbe1, the wakeup_edge deck with its 10 ps bound, and a copy with a 5 ps bound, gave ready_db 0.01405 and 0.01403 dB at tt and 0.02713 and 0.02709 dB at ss_cold, against 0.01403 and 0.02710 dB from the CI run of be1cbe1 at reltol 1e-5 (folders build/exp/we_a, we_b, we_ss and we_ss_half). The same tree's wakeup deck, ending 150 ns after the tone, gave drift 0.00672 and 0.00614 dB at tt and ss 1.08 V 85 C against 0.00652 and 0.00561 dB with the window 100 ns later, and the same gain to 0.001 dB (12.274 and 10.629 dB; folders build/exp/wk_w3_*). So these figures are converged well inside their limits.
 
 The auxiliary path as a phasor
 ------------------------------
@@ -368,3 +368,12 @@ CI's time is counted in simulated windows and time points, because seconds depen
      - under 1 minute
 
 The whole CI run took 19.8 minutes of wall time and 109.7 minutes of CPU time (user), so a machine with two cores needs about 55 minutes, inside the 120 minutes that CI allows and the 150 core-minutes that we budget. The first CI run of this release (commit 31bbfbf) took 106.3 CPU minutes. The longest single runs are the wakeup_edge runs (under 9 minutes each) and the model bench (8 minutes), a third or less of signoff's default 30-minute time-out, so no bench sets its own time-out any more. The wake-up benches took 79 minutes on the previous release, with three copies of the analog top at a fixed 10 ps step over 1.5 us in one run. The phasor study (44 windows), the trim tracking (9 searches) and the crossings stay make targets.
+
+The clean-clone CI run of commit be1cbe1, which changed only documents after dcc76aa, ran on a slower machine of the same kind with 8 cores. It took 31.0 minutes of wall time and 170.5 minutes of CPU time, and every run folder took 1.5 to 1.6 times as long as on dcc76aa. A wakeup_edge run took 12.1 minutes at tt with nothing else running, more than a third of the 30-minute time-out, and the model bench took 11.6 minutes. The counts are therefore cut where the figures allow it:
+
+* The wakeup_edge bench bounds its step at 10 ps at reltol 1e-4, which gives about 82,000 points against 136,000. Its tt run took 6.3 minutes with nothing else running.
+* The wakeup bench ends 150 ns after the tone instead of 200 ns, which gives 35,000 points against 44,000.
+* The compression bench steps from -20 dBm instead of -30 dBm, 7 steps against 11 at tt. The gain there is 0.001 dB under its value at -30 dBm, and the op1db figure moved from 5.879 to 5.881 dBm (build/exp/comp_tt).
+* The model bench keeps one ngspice at a time and sets a time-out of 36 minutes, three times the 12 it needs on that machine.
+
+The wake-up figures at both step bounds are in the Wake-up and ready section. On the be1cbe1 run the three changes would have saved about 24 of the 170.5 CPU minutes. The twotone windows (4335 s there), which the specification's mismatch rows set, are not cut.
