@@ -376,4 +376,4 @@ The clean-clone CI run of commit be1cbe1, which changed only documents after dcc
 * The compression bench steps from -20 dBm instead of -30 dBm, 7 steps against 11 at tt. The gain there is 0.001 dB under its value at -30 dBm, and the op1db figure moved from 5.879 to 5.881 dBm (build/exp/comp_tt).
 * The model bench keeps one ngspice at a time and sets a time-out of 36 minutes, three times the 12 it needs on that machine.
 
-The wake-up figures at both step bounds are in the Wake-up and ready section. On the be1cbe1 run the three changes would have saved about 24 of the 170.5 CPU minutes. The twotone windows (4335 s there), which the specification's mismatch rows set, are not cut.
+The wake-up figures at both step bounds are in the Wake-up and ready section. On the be1cbe1 run the three changes would have saved about 24 of the 170.5 CPU minutes. The twotone windows (4335 s there), which the specification's mismatch rows set, are not cut. The clean-clone CI run of commit 2f7201f, on the same machine, took 23.2 minutes of wall time and 136.9 minutes of CPU time (user). Its longest runs were the model bench (11.8 minutes, against its time-out of 36) and the three wakeup_edge runs (6.4 to 6.6 minutes each). The wakeup runs took 935 s in all, against 1348 s on be1cbe1, and the compression run took 179 s, against 284 s.
