@@ -107,7 +107,7 @@ What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains u
 
 The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. At the ready edge with the tone from en, the output sits 0.014, 0.027 and 0.005 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
 
-The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 150 ns after the tone starts, so the last 100 ns begin 50 ns after it, longer than the 30 ns that a two-tone window settles for. The wakeup_edge bench applies the tone from en and stops once ready has risen. Its figure is the ratio of two amplitudes that one step carries alike, so it runs at reltol 1e-4 with the step bound at 10 ps from the start, 42 points a period of the tone. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup). On the working tree after commit be1cbe1, the wakeup_edge deck with its 10 ps bound, and a copy with a 5 ps bound, gave ready_db 0.01405 and 0.01403 dB at tt and 0.02713 and 0.02709 dB at ss_cold, against 0.01403 and 0.02710 dB from the CI run of be1cbe1 at reltol 1e-5 (folders build/exp/we_a, we_b, we_ss and we_ss_half). The same tree's wakeup deck, ending 150 ns after the tone, gave drift 0.00672 and 0.00614 dB at tt and ss 1.08 V 85 C against 0.00652 and 0.00561 dB with the window 100 ns later, and the same gain to 0.001 dB (12.274 and 10.629 dB; folders build/exp/wk_w3_*). So these figures are converged well inside their limits.
+The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 150 ns after the tone starts, so the last 100 ns begin 50 ns after it, longer than the 30 ns that a two-tone window settles for. The wakeup_edge bench applies the tone from en and stops once ready has risen. Its figure is the ratio of two amplitudes that one step carries alike, so it runs at reltol 1e-4 with the step bound at 10 ps from the start, 42 points a period of the tone. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup). On the working tree after commit be1cbe1, the wakeup_edge deck with its 10 ps bound, and a copy with a 5 ps bound, gave ready_db 0.01405 and 0.01403 dB at tt and 0.02713 and 0.02709 dB at ss_cold, against 0.01403 and 0.02710 dB from the CI run of be1cbe1 at reltol 1e-5 (folders build/exp/we_a, we_b, we_ss and we_ss_half). The same tree's wakeup deck, ending 150 ns after the tone, gave drift 0.00672 and 0.00614 dB at tt and ss 1.08 V 85 C against 0.00652 and 0.00561 dB with the window 100 ns later, and the same gain to 0.001 dB (12.274 and 10.629 dB; folders build/exp/wk_w3_*). A copy of that deck with the maximum step set to 2.5 ps over the whole run gave, at ss 1.08 V 85 C, drift 0.00613 against 0.00614 dB, settle 0.00679 against 0.00680 dB, vb_aux 1.569 against 1.564 mV at the ready edge and gain 10.646 against 10.629 dB (folder build/exp/wk_half_ss85). So these figures are converged well inside their limits.
 
 The auxiliary path as a phasor
 ------------------------------
