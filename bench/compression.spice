@@ -40,15 +40,29 @@ while $pin < 12
   alterparam pin = $pin
   reset
   tran 5p 40n 0 5p
+
+  * A failed meas keeps its old value, so each step starts from a marker
+  * that no window can give, and a measure still at the marker stops the run.
+  * An empty interval reads 0 without failing, so a zero stops it too.
+  let window_c = 1e30
+  let window_s = 1e30
+  let peak_p = 1e30
+  let peak_n = 1e30
   meas tran window_c integ v(mix_c) from=30n to=40n
   meas tran window_s integ v(mix_s) from=30n to=40n
-  let amplitude = 2/10n*sqrt(window_c^2 + window_s^2)
-  let pout = 10*log10(amplitude^2/200/1e-3)
-  let gain = pout - $pin
   let vds_cascode_p = v(xdut.drain_p) - v(xdut.xcore.mid_p)
   let vds_cascode_n = v(xdut.drain_n) - v(xdut.xcore.mid_n)
   meas tran peak_p max vds_cascode_p from=30n to=40n
   meas tran peak_n max vds_cascode_n from=30n to=40n
+  let missed = (window_c gt 1e29) + (window_s gt 1e29) + (peak_p gt 1e29) + (peak_n gt 1e29)
+  let missed = missed + (window_c^2 + window_s^2 eq 0) + (peak_p le 0) + (peak_n le 0)
+  if missed > 0
+    echo error: a measure of the step at $pin dBm found no value
+    quit 1
+  end
+  let amplitude = 2/10n*sqrt(window_c^2 + window_s^2)
+  let pout = 10*log10(amplitude^2/200/1e-3)
+  let gain = pout - $pin
   let vds_now = max(peak_p, peak_n)
   echo step pin $pin pout $&pout gain $&gain vds $&vds_now
   if $gain_small = 0
@@ -71,6 +85,7 @@ while $pin < 12
   end
   set pin_previous = $pin
   set gain_previous = "$&gain"
+  destroy all
   let next = $pin + 2.5
   set pin = "$&next"
 end

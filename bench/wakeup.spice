@@ -65,6 +65,11 @@ bmix_held_s mix_held_s 0 v=(v(rfout_held_p)-v(rfout_held_n))*sin(6.283185307*2.4
 
 .control
 set num_threads=1
+
+* The power-down state must converge as an operating point. ngspice would
+* otherwise fall back to a transient and start the wake-up from whatever that
+* left in the latches, so the fallback is deselected and a failed op stops the run.
+optran 1 1 1 0 10u 0
 save en ready half iref mix_c mix_s mix_held_c mix_held_s xdut.vb_aux xheld.vb_aux
 
 * Until the tone starts nothing is faster than the 1 ns clock edges, so the step
