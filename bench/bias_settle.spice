@@ -6,6 +6,7 @@
 .include ../netlist/qualinea_auxbias.spice
 .include ../netlist/qualinea_charge.spice
 .include ../netlist/qualinea_ready.spice
+.include ../netlist/qualinea_match.spice
 .include host.spice
 
 .param trim_search=0
@@ -37,8 +38,8 @@ xcharge vdd 0 charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd 0 vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput 0 0 gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep rep_fb 0 qualinea_core
-ldrain_p vdd drain_p 4.25n
-ldrain_n vdd drain_n 4.25n
+xmatch vdd 0 drain_p drain_n rfout_p rfout_n qualinea_match
+xload rfout_p rfout_n 0 host_load
 csettled settled 0 20f
 
 * copy without it, for the filter and comparator
@@ -50,8 +51,8 @@ xready_slow vdd 0 vb_main_slow vb_raw_slow icmp_slow bias_on settled_slow qualin
 xinput_slow 0 0 gate_slow_p gate_slow_n aux_slow_p aux_slow_n vb_main_slow vb_aux_slow 0 qualinea_input
 xcore_slow drain_slow_p drain_slow_n gate_slow_p gate_slow_n aux_slow_p aux_slow_n auxmid_slow_p auxmid_slow_n cas_slow vcas_slow rep_slow rep_fb_slow 0 qualinea_core
 vdrain_slow vdd drain_feed_slow 0
-ldrain_slow_p drain_feed_slow drain_slow_p 4.25n
-ldrain_slow_n drain_feed_slow drain_slow_n 4.25n
+xmatch_slow drain_feed_slow 0 drain_slow_p drain_slow_n rfout_slow_p rfout_slow_n qualinea_match
+xload_slow rfout_slow_p rfout_slow_n 0 host_load
 csettled_slow settled_slow 0 20f
 
 * The power-down operating point has nodes that only off devices reach (the

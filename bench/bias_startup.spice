@@ -4,6 +4,7 @@
 .include ../netlist/qualinea_input.spice
 .include ../netlist/qualinea_bias.spice
 .include ../netlist/qualinea_auxbias.spice
+.include ../netlist/qualinea_match.spice
 .include host.spice
 
 .param trim_search=0
@@ -28,8 +29,8 @@ xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qu
 xauxbias vdd 0 pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep rep_fb 0 qualinea_core
-ldrain_p vdd drain_p 4.25n
-ldrain_n vdd drain_n 4.25n
+xmatch vdd 0 drain_p drain_n rfout_p rfout_n qualinea_match
+xload rfout_p rfout_n 0 host_load
 ccomparator icmp 0 0.1p
 
 * main current sense, one main finger on vb_main with its drain held near the main drains

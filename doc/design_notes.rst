@@ -114,7 +114,7 @@ The auxiliary path as a phasor
 
 The IM3 that reaches the load is a phasor, and the auxiliary pair cancels the main one only where its contribution has the same magnitude and the opposite phase. The phasor study (``make phasor``, the Auxiliary path phasors page) reads both from the two-tone windows at every corner and crossing: the main path alone is the aux-off window, and the auxiliary contribution is the aux-on window less the aux-off one, each referred to the tones' phases. With full cancellation the two sit 180 degrees apart at equal magnitude.
 
-At tt and the held code the main residual's lower product is -81.5 dBm at -166 degrees, and the auxiliary contribution -82.9 dBm, 1.4 dB smaller and 10 degrees behind the opposite phase. An AC current injected at the auxiliary drains reaches the load with about 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 about 50 degrees from the opposite phase. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs in weak inversion at about 8 uA/um, so its source voltage is a logarithm of its current, and its source capacitance turns the third-order part of that logarithm into an IM3 current of about omega C v^3/(3 (n Ut)^2), where v is the auxiliary gate's RF amplitude. That share does not depend on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual. Going up in code, the contribution shrinks (the auxiliary pair sits past its gm3 peak) and turns ahead, so each condition's codes lie on a short arc (the plot below).
+At tt and the held code the main residual's lower product is -81.5 dBm at -166 degrees, and the auxiliary contribution -82.9 dBm, 1.4 dB smaller and 10 degrees behind the opposite phase. An AC current injected at the auxiliary drains reaches the load with about 0.64 of the magnitude and 50 degrees of lag against one injected at the main drains, because the source node of the auxiliary cascode has its pole near 2.6 GHz. That lag alone would leave the auxiliary pair's gm3 about 50 degrees from the opposite phase. The auxiliary contribution is nevertheless nearly opposite, because most of it is made by the auxiliary cascode itself. That cascode runs at about 8.4 uA/um in moderate inversion, with an inversion coefficient of about 2.5 at tt. Its gm/Id is 12.8 /V in the operating point of the op testbench at tt (``signoff sim`` on commit 09a4c4a, schematic core), where the same device reaches 27.8 /V in weak inversion (n of about 1.39), and the EKV relation between the two gives the coefficient. Its source voltage is therefore a strongly curved function of its current, between the logarithm of weak inversion and the square root of strong inversion, and its source capacitance turns the third-order part of that curve into an IM3 current. That share hardly depends on the auxiliary current and leads the gm3 share by about 60 degrees. The sum of the two shares is what cancels the main residual. Going up in code, the contribution shrinks (the auxiliary pair sits past its gm3 peak) and turns ahead, so each condition's codes lie on a short arc (the plot below).
 
 The study on this circuit (``make phasor`` on commit c004f12, except that the vcas regulator then had a quarter of its present slew current, with the main drains within 6 mV of where they sit now) gives these improvements:
 
@@ -205,7 +205,7 @@ What limits the design is ff 1.08 V 85 C. There the auxiliary contribution is 17
 .. image:: plots/phasor.png
    :width: 80 %
 
-The study also prints the DC third difference of a replica slice of the core, with the gate offsets scaled like the gates' RF coupling. On every condition of the study it keeps its sign over the eight codes, so a DC sensor would find no null to servo to. A closed loop on the auxiliary bias would need an RF sensor.
+The study also prints the DC third difference of a replica slice of the core, with the gate offsets scaled like the gates' RF coupling. The phasor_dc testbench holds the slice's auxiliary drains (auxmid) at their running voltage, so the auxiliary cascode carries a fixed current there. Its third difference is that of the main and auxiliary pairs alone, and it leaves out the cascode's share of the contribution described above. On every condition of the study it keeps its sign over the eight codes, so a DC sensor would find no null to servo to. A closed loop on the auxiliary bias would need an RF sensor.
 
 Two-tone step convergence
 -------------------------
