@@ -32,7 +32,7 @@ vcharge_held charge_held 0 0
 * copy with the fast charge
 xreference iref en 0 host_reference
 xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qualinea_bias
-xauxbias vdd 0 pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
+xauxbias vdd 0 pbias nbias vcas bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xcharge vdd 0 charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd 0 vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput 0 0 gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
@@ -44,7 +44,7 @@ csettled settled 0 20f
 * copy without it, for the filter and comparator
 xreference_slow iref_slow en 0 host_reference
 xbias_slow vdd 0 iref_slow bias_on cas_on vb_raw_slow vb_main_slow vcas_slow vcas_slow cas_slow pbias_slow nbias_slow icmp_slow qualinea_bias
-xauxbias_slow vdd 0 pbias_slow nbias_slow bias_on aux_en trim0 trim1 trim2 rep_slow rep_fb_slow aux_sel_slow vb_aux_slow qualinea_auxbias
+xauxbias_slow vdd 0 pbias_slow nbias_slow vcas_slow bias_on aux_en trim0 trim1 trim2 rep_slow rep_fb_slow aux_sel_slow vb_aux_slow qualinea_auxbias
 xcharge_slow vdd 0 charge_held vb_raw_slow vb_main_slow aux_sel_slow vb_aux_slow qualinea_charge
 xready_slow vdd 0 vb_main_slow vb_raw_slow icmp_slow bias_on settled_slow qualinea_ready
 xinput_slow 0 0 gate_slow_p gate_slow_n aux_slow_p aux_slow_n vb_main_slow vb_aux_slow 0 qualinea_input

@@ -46,6 +46,9 @@ set saturated = ( core_main_p xcore.xmain_p.nsg13_lv_nmos core_main_n xcore.xmai
 + bias_vpdiode xbias.xvpdiode.nsg13_lv_pmos bias_vsink xbias.xvsink.nsg13_lv_nmos
 + bias_cmp_feed xbias.xcmp_feed.nsg13_lv_pmos
 + auxbias_rep_feed xauxbias.xrep_feed.nsg13_lv_pmos auxbias_lad_sink xauxbias.xlad_sink.nsg13_lv_nmos
++ auxbias_amp_tail xauxbias.xamp_tail.nsg13_lv_nmos auxbias_amp_in_ref xauxbias.xamp_in_ref.nsg13_lv_nmos
++ auxbias_amp_in_fb xauxbias.xamp_in_fb.nsg13_lv_nmos auxbias_amp_load xauxbias.xamp_load.nsg13_lv_pmos
++ auxbias_amp_out xauxbias.xamp_out.nsg13_lv_pmos
 + ready_bias xready.xbias.nsg13_lv_nmos ready_tail xready.xtail.nsg13_lv_nmos
 + ready_in_vin xready.xin_vin.nsg13_lv_nmos ready_in_vref xready.xin_vref.nsg13_lv_nmos
 + ready_load_diode xready.xload_diode.nsg13_lv_pmos ready_load_out xready.xload_out.nsg13_lv_pmos )

@@ -15,7 +15,7 @@ rsource_n rfin_n 0 50
 
 * the blocks around the loop, wired as in the analog top, cascode gates connected
 xbias vdd 0 iref bias_on cas_on vb_raw vb_main vcas vcas_gate cas pbias nbias icmp qualinea_bias
-xauxbias vdd 0 pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
+xauxbias vdd 0 pbias nbias vcas bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux 0 qualinea_input
 xcore drain_p drain_n gate_p gate_n aux_p aux_n auxmid_p auxmid_n cas vcas rep rep_fb 0 qualinea_core
 ldrain_p vdd drain_p 4.25n

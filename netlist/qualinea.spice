@@ -11,7 +11,7 @@
 .subckt qualinea vdd vss rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on charge cas_on settled
 
 xbias vdd vss iref bias_on cas_on vb_raw vb_main vcas vcas cas pbias nbias icmp qualinea_bias
-xauxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
+xauxbias vdd vss pbias nbias vcas bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux qualinea_auxbias
 xcharge vdd vss charge vb_raw vb_main aux_sel vb_aux qualinea_charge
 xready vdd vss vb_main vb_raw icmp bias_on settled qualinea_ready
 xinput rfin_p rfin_n gate_p gate_n aux_p aux_n vb_main vb_aux vss qualinea_input

@@ -1,14 +1,50 @@
 * qualinea auxiliary gate bias: replica loop, trim ladder, tap selector and aux_en gating
 
-.subckt qualinea_auxbias vdd vss pbias nbias bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux
+.subckt qualinea_auxbias vdd vss pbias nbias vcas bias_on aux_en trim0 trim1 trim2 rep rep_fb aux_sel vb_aux
 
 * replica loop
-* The replica in the core closes the loop from rep to rep_fb through its
-* cascode. The level shift lets rep_fb sit 0.3 V above the replica gate, which
-* keeps the replica cascode saturated with mid_r near the auxiliary drains.
-xrep_feed rep_fb pbias vdd vdd sg13_lv_pmos w=120u l=1u ng=24
-xrshift rep_fb rep vss rppd w=0.5u l=46u
+* An NMOS-input amplifier drives the replica gate rep and holds the replica
+* cascode's drain rep_fb about 0.2 V under vcas, so the cascode keeps a Vds of
+* its own Vgs less 0.2 V. rep_fb is not held on vcas itself because at ss_cold
+* vcas sits within 30 mV of the supply, which would leave the feed in triode.
+* The amplifier output sources the ladder current, and the feed carries the
+* replica alone, scaled from the 120 um that fed replica and ladder together so
+* that vb_aux stays where it was (about 2 mV at most).
+xrep_feed rep_fb pbias vdd vdd sg13_lv_pmos w=93.4u l=1u ng=24
 xcrep rep vss cap_cmim w=57u l=57u
+
+* amplifier tail, a copy of the ladder sink (14 uA)
+xamp_tail amp_tail nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
+
+* input pair, 7 uA a side
+* The 28 kohm in the vcas leg sets the 0.2 V offset, and with the pair's 1/gm
+* it sets the transconductance, so the unity frequency follows a resistor.
+xamp_in_ref vdd vcas amp_shift vss sg13_lv_nmos w=4u l=1u ng=2
+xamp_shift amp_shift amp_tail vss rppd w=0.5u l=54u
+xamp_in_fb amp_load rep_fb amp_tail vss sg13_lv_nmos w=4u l=1u ng=2
+
+* output mirror, 1:2, so the output carries the 14 uA of the ladder at balance
+* Wide and weakly inverted, so the input device under it keeps 80 mV at ss_cold.
+xamp_load amp_load amp_load vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xamp_out rep amp_load vdd vdd sg13_lv_pmos w=64u l=1u ng=16
+
+* Miller compensation across the replica
+* rep (xcrep, amplifier output) and rep_fb (feed against cascode) are both high
+* impedance. 1 pF between them splits the two poles: the dominant one is set by
+* this capacitor and the replica's gain, and rep_fb moves out to about gm of the
+* replica on xcrep. 85 degrees or more of phase margin at every corner.
+xcmiller rep_fb rep cap_cmim w=26u l=26u
+
+* power-down pulls
+* amp_shift is pulled rather than the tail, which reaches vss through the
+* resistor. Pulling the tail left the power-down operating point at ss_cold
+* without a solution.
+xon_inv_p bias_on_b bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xon_inv_n bias_on_b bias_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xrep_off rep bias_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xfb_off rep_fb bias_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xshift_off amp_shift bias_on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xload_off amp_load bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * ladder sink, 14 uA
 xlad_sink tap0 nbias vss vss sg13_lv_nmos w=8u l=1u ng=2

@@ -8,6 +8,7 @@ The simulator cases were written by ngspice 45 and are read by the measurement t
 | `cubic/tones_on.txt`, `cubic/tones_off.txt`, `cubic/tones_half.txt`, `cubic/tones_low.txt` | `ngspice -b twotone_cubic.sp` | `tests/test_tones.py` |
 | `search_dft.sp` | run by the test itself | `tests/test_search_dft.py` |
 | `search_walk.sp` | run by the test itself | `tests/test_search_walk.py` |
+| `loop_margins.sp` | run by the test itself | `tests/test_loop_margins.py` |
 | `merge_fingers.spice` | written as a test input | `tests/test_merge_fingers.py` |
 | `op_small/`, `op_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_op_table.py` |
 | `crossings_small/`, `crossings_small.rst` | written as test inputs, in the form of signoff run folders | `tests/test_crossings_table.py` |
@@ -23,3 +24,5 @@ The RC two-port is a 50 ohm series resistor into a 200 ohm resistor and a 1 pF c
 The cubic case passes two -25 dBm tones (2.35 and 2.45 GHz, 100 ohm) through y = 4 x - 40 x^3 and writes one 20 ns window per file, closed at both ends. The aux-off file uses -80 for the cubic term, the half file repeats the aux-on window at half the step, and the low file drops the tones to -35 dBm. The `cubic` folder must exist before the deck is run, because `wrdata` does not create it.
 
 The walk case holds the trim search lines of the two-tone deck between its markers, around a circuit whose IM3 lines follow a made-up convex curve of the code. The test sets the held code and the curve's least code and checks the code that the walk picks.
+
+The loop margins case holds the margin reading of the replica loop deck between its `* loop margins` label and `.endc`, around a loop of three real poles built from controlled sources and broken as the deck breaks the replica gate. The test sets the gain, the poles and the sign, and compares the figures with the ones that it computes from the same transfer function.
