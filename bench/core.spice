@@ -15,7 +15,7 @@ vcas cas 0 1.1
 vaux_p aux_p 0 0.37
 vaux_n aux_n 0 0.37
 
-* replica fed from the bench, with the bias block's 0.3 V shift from rep_fb down to rep
+* replica fed from the bench, its cascode drain held 0.3 V above its gate
 irep vdd rep_fb 75u
 vshift rep_fb rep 0.3
 
