@@ -44,6 +44,8 @@ set saturated = ( core_main_p xcore.xmain_p.nsg13_lv_nmos core_main_n xcore.xmai
 + bias_vin_ref xbias.xvin_ref.nsg13_lv_pmos bias_vload_a xbias.xvload_a.nsg13_lv_nmos
 + bias_vload_b xbias.xvload_b.nsg13_lv_nmos bias_vturn xbias.xvturn.nsg13_lv_nmos
 + bias_vpdiode xbias.xvpdiode.nsg13_lv_pmos bias_vsink xbias.xvsink.nsg13_lv_nmos
++ bias_vpass xbias.xvpass.nsg13_lv_pmos bias_vref_diode xbias.xvref_diode.nsg13_lv_nmos
++ bias_sense_main xbias.xsense_main.nsg13_lv_nmos bias_sense_cas xbias.xsense_cas.nsg13_lv_nmos
 + bias_cmp_feed xbias.xcmp_feed.nsg13_lv_pmos
 + auxbias_rep_feed xauxbias.xrep_feed.nsg13_lv_pmos auxbias_lad_sink xauxbias.xlad_sink.nsg13_lv_nmos
 + ready_bias xready.xbias.nsg13_lv_nmos ready_tail xready.xtail.nsg13_lv_nmos
@@ -53,7 +55,7 @@ set saturated = ( core_main_p xcore.xmain_p.nsg13_lv_nmos core_main_n xcore.xmai
 * bias nodes under xdut
 set nodes = ( vb_main vb_main vb_raw vb_raw vb_aux vb_aux rep rep rep_fb rep_fb vcas vcas cas cas
 + pbias pbias nbias nbias icmp icmp drain_p drain_p
-+ vref xbias.vref mdiode_d xbias.mdiode_d pmain xbias.pmain
++ vref xbias.vref sense_mid xbias.sense_mid mdiode_d xbias.mdiode_d pmain xbias.pmain
 + mid_p xcore.mid_p mid_n xcore.mid_n auxmid_p auxmid_p auxmid_n auxmid_n mid_r xcore.mid_r
 + tap7 xauxbias.tap7 tap6 xauxbias.tap6 tap5 xauxbias.tap5 tap4 xauxbias.tap4
 + tap3 xauxbias.tap3 tap2 xauxbias.tap2 tap1 xauxbias.tap1 tap0 xauxbias.tap0 aux_sel aux_sel )

@@ -2,8 +2,10 @@
 
 .subckt qualinea_bias vdd vss iref bias_on cas_on vb_raw vb_main vcas vcas_sense cas pbias nbias icmp
 
-* vcas_sense is the main mirror cascode's gate. The analog top ties it to vcas,
-* and the loop testbench breaks the regulator loop there.
+* vcas_sense is the gate of the drain replica's cascode and of the main mirror's
+* cascode. The analog top ties it to vcas, and the loop testbench breaks the
+* regulator loop there. Both gates close a path to the OTA input, the second
+* through vb_raw and vb_main, so the break must take both.
 
 * local inverses of the controls
 xbias_off_p bias_off bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -36,8 +38,8 @@ xmpdiode pmain pmain vdd vdd sg13_lv_pmos w=150u l=2u ng=30
 xmpoff pmain bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * main mirror diode under its cascode, 162 uA for a 60-finger pair at 10.2 mA
-* The cascode runs at the core cascode's current density, so its source
-* stands for the main drains in the vcas regulator.
+* The cascode runs at the core cascode's current density, so the diode's drain
+* sits near the main drains and the diode copies the main pair.
 xmfeed vb_raw pmain vdd vdd sg13_lv_pmos w=555u l=2u ng=111
 xmcas vb_raw vcas_sense mdiode_d vss sg13_lv_nmos w=14u l=0.13u ng=7
 xmdiode mdiode_d vb_raw vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -49,28 +51,44 @@ xcfilt vb_main vss cap_cmim w=81u l=81u
 xmain_off vb_main bias_off vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * vcas regulator
-* It holds the mirror cascode's source, and with it the main drains, at 0.4 of
-* the supply. The drains sit at the supply through the coils, so the main pair
-* and its cascode keep the same share of the headroom at every corner, which
-* holds the main pair's IM3 residual. A target that did not follow the supply
-* cut the IMD3 improvement at ff_hot from 10.7 to 4.4 dB.
-xrtop vdd vref vss rppd w=0.5u l=115u
-xrbot vref vref_r vss rppd w=0.5u l=77u
+* It holds a replica of the main drains at vref. The replica is one main finger
+* under a core cascode slice with its drain on vdd, so its cascode sees the core
+* cascode's Vds. The slice is 12 um rather than the 14 um of equal density: the
+* 17 % denser cascode reads about 6 mV low, which cancels the OTA's offset (the
+* pass runs at the edge of saturation at 1.08 V), and keeps mid_p within 8 mV of
+* vref everywhere.
+xsense_main sense_mid vb_main vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsense_cas vdd vcas_sense sense_mid vss sg13_lv_nmos w=12u l=0.13u ng=6
+xsense_off sense_mid bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* drain target, about 0.5 vdd less 0.4 of a short-channel NMOS diode
+* At 1.08 V the main pair (50 mV of margin), the core cascode and the pass fit
+* only with the drains near 0.32 V when cold and 0.355 V when hot. The diode
+* drops with temperature and with fast devices as the core cascode's Vgs does,
+* so the target rises there. At 1.32 V and ff_hot it stays near 0.50 V, which
+* keeps the main mirror cascode out of triode (vb_raw is 0.72 V there).
+xvref_diode vdd vdd vref_x vss sg13_lv_nmos w=8u l=0.13u ng=4
+xrtop vref_x vref vss rhigh w=0.5u l=30u
+xrsupply vdd vref vss rhigh w=0.5u l=137u
+xrbot vref vref_r vss rhigh w=0.5u l=24.7u
 xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* Pass and sink are 16 times their diodes, so the 40 uA tail slews the 30 pF
-* of vcas by 1 V in about 50 ns, ahead of the fast charge. At a quarter of
-* that, the starved mirror diode drove vb_main 0.2 V high during charge and
-* left vb_aux 70 mV high at 1.5 us at ss_cold.
-xvtail vtail pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-xvin_sense vreg_a mdiode_d vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
+* OTA with a pass in weak inversion
+* The pass runs at 30 to 45 uA in 512 um, so it saturates at about 0.09 V at
+* -40 C and 0.13 V at 85 C. While cas_on is low a second tail adds 150 uA, so
+* the pass still slews the 30 pF of vcas by 1 V in about 50 ns at wake-up.
+* The NMOS mirrors are 2 um long to keep the sink's output resistance up.
+xvtail vtail pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=6
+xvboost_en vboost cas_on vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
+xvboost vtail pbias vboost vdd sg13_lv_pmos w=300u l=1u ng=60
+xvin_sense vreg_a sense_mid vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xvin_ref vreg_b vref vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
-xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
-xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=2u l=1u ng=1
-xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=2u l=1u ng=1
-xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
-xvsink vcas vreg_b vss vss sg13_lv_nmos w=32u l=1u ng=16
+xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=16u l=2u ng=4
+xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=16u l=2u ng=4
+xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=16u l=2u ng=4
+xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
+xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=512u l=0.5u ng=128
+xvsink vcas vreg_b vss vss sg13_lv_nmos w=64u l=2u ng=16
 xva_off vreg_a bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvb_off vreg_b bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvg_off vreg_g bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
