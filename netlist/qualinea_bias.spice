@@ -63,32 +63,33 @@ xsense_off sense_mid bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * drain target, about 0.5 vdd less 0.4 of a short-channel NMOS diode
 * At 1.08 V the main pair (50 mV of margin), the core cascode and the pass fit
-* only with the drains near 0.32 V when cold and 0.355 V when hot. The diode
+* only with the drains near 0.33 V when cold and 0.36 V when hot. The diode
 * drops with temperature and with fast devices as the core cascode's Vgs does,
 * so the target rises there. At 1.32 V and ff_hot it stays near 0.50 V, which
 * keeps the main mirror cascode out of triode (vb_raw is 0.72 V there).
 xvref_diode vdd vdd vref_x vss sg13_lv_nmos w=8u l=0.13u ng=4
 xrtop vref_x vref vss rhigh w=0.5u l=30u
 xrsupply vdd vref vss rhigh w=0.5u l=137u
-xrbot vref vref_r vss rhigh w=0.5u l=24.7u
+xrbot vref vref_r vss rhigh w=0.5u l=25.2u
 xvref_en vref_r bias_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * OTA with a pass in weak inversion
 * The pass runs at 30 to 45 uA in 512 um, so it saturates at about 0.09 V at
 * -40 C and 0.13 V at 85 C. While cas_on is low a second tail adds 150 uA, so
 * the pass still slews the 30 pF of vcas by 1 V in about 50 ns at wake-up.
-* The NMOS mirrors are 2 um long to keep the sink's output resistance up.
+* The NMOS mirrors are 2 um long to keep the sink's output resistance up, and
+* narrow so that the diode loads keep 50 mV of margin at ff 1.08 V 85 C.
 xvtail vtail pbias vdd vdd sg13_lv_pmos w=30u l=1u ng=6
 xvboost_en vboost cas_on vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xvboost vtail pbias vboost vdd sg13_lv_pmos w=300u l=1u ng=60
 xvin_sense vreg_a sense_mid vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
 xvin_ref vreg_b vref vtail vdd sg13_lv_pmos w=80u l=0.5u ng=16
-xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=16u l=2u ng=4
-xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=16u l=2u ng=4
-xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=16u l=2u ng=4
+xvload_a vreg_a vreg_a vss vss sg13_lv_nmos w=4u l=2u ng=1
+xvload_b vreg_b vreg_b vss vss sg13_lv_nmos w=4u l=2u ng=1
+xvturn vreg_g vreg_a vss vss sg13_lv_nmos w=4u l=2u ng=1
 xvpdiode vreg_g vreg_g vdd vdd sg13_lv_pmos w=128u l=0.5u ng=32
 xvpass vcas vreg_g vdd vdd sg13_lv_pmos w=512u l=0.5u ng=128
-xvsink vcas vreg_b vss vss sg13_lv_nmos w=64u l=2u ng=16
+xvsink vcas vreg_b vss vss sg13_lv_nmos w=16u l=2u ng=4
 xva_off vreg_a bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvb_off vreg_b bias_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xvg_off vreg_g bias_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
