@@ -6,7 +6,7 @@ BUILD    := build
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out signoff/%.limits.toml,$(CONFIGS))
 
-.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners plots phasor
+.PHONY: all setup rtl layout extract run test signoff pytest pending trim-sweep op crossings trim-track step-study clean touchstone model-corners plots phasor lobe
 all: rtl layout extract
 
 # Python packages the measurements import
@@ -170,3 +170,21 @@ $(addprefix phasor-,$(PHASOR_RUNS)): phasor-%: setup rtl extract
 
 phasor-samples: setup rtl extract
 	-$(PHASOR_SIM) twotone --samples 8 $(phasor_ff_1v08_85c) --out $(BUILD)/phasor/samples
+
+# IM3 lobe of the auxiliary path against a forced vb_aux at the corners and
+# crossings, then one window at each edge of the 6 dB window and one at its best
+# point. Run with make -j 3 lobe, one condition a job. A condition takes 13
+# windows in the sweep and 4 in the confirm run (2 where its window is empty),
+# 119 windows at most. A condition that fails goes on to the others, and
+# phasor_table.py then fails on the run that it cannot read.
+LOBE_SIM := signoff sim signoff/qualinea.toml --samples 0 -j 1
+
+lobe: $(addprefix lobe-,$(PHASOR_RUNS))
+	mkdir -p doc/plots
+	$(PYTHON) measure/phasor_table.py --lobe --commit $$(git rev-parse --short HEAD) --out doc/phasor_lobe.inc --plot doc/plots/lobe.png \
+	  $(foreach run,$(PHASOR_RUNS),$(run)=$(BUILD)/lobe/$(run))
+
+$(addprefix lobe-,$(PHASOR_RUNS)): lobe-%: setup rtl extract
+	-$(LOBE_SIM) lobe $(phasor_$*) --out $(BUILD)/lobe/$*/sweep
+	-at="$$($(PYTHON) measure/phasor.py confirm-at --dir $(BUILD)/lobe/$*/sweep/spec/lobe/*)" && \
+	  $(LOBE_SIM) lobe_confirm $(phasor_$*) $$at --out $(BUILD)/lobe/$*/confirm

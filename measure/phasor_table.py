@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""IM3 phasors of the phasor study at each condition, as a design-notes page and a plot."""
+"""IM3 phasors of the phasor study at each condition, as a design-notes page and a plot, and the lobe study as a fragment of that page."""
 
 import argparse
 import math
@@ -7,7 +7,10 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from op_table import TableError, list_table, parse_condition, parse_figure, read_title
+from phasor import CONFIRM_NAMES, WINDOW_DB, MeasureError, lobe_curves, lobe_window
 
 CODES = (0, 4, 7)
 SLICE_CODES = tuple(range(8))
@@ -19,6 +22,7 @@ DECK_FIGURE = re.compile(r"^\s*(transfer_|gate_ratio_|dc_third_ua_)")
 FAILURE = re.compile(r"^\s*error:", re.IGNORECASE)
 HELD = re.compile(r"^\.param\s+trim_held\s*=\s*(\d+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
+LOBE_INCLUDE = "phasor_lobe.inc"
 
 
 def read_figures(run):
@@ -277,6 +281,8 @@ def render(conditions, samples, command, plot_name):
         "Each panel is one condition in the complex plane, in uV peak at the load. "
         "The arrows are the main phasors, the dotted markers their negation (where the auxiliary contribution must land), "
         "and the lines join the auxiliary contribution at codes 0, 4 and 7.",
+        "",
+        f".. include:: {LOBE_INCLUDE}",
     ]
     return "\n".join(lines).rstrip() + "\n"
 
@@ -322,13 +328,235 @@ def plot(conditions, path):
     plt.close(fig)
 
 
+def lobe_names(points):
+    names = ["lobe_points", "lobe_window_mv", "lobe_best_vb_aux", "lobe_best_db", "lobe_held_vb_aux"]
+    names += ["lobe_slice_drain_v", "lobe_slice_third_ua", "lobe_slice_zero_v", "lobe_slice_zero_from_best_mv"]
+    for product in PRODUCTS:
+        names += [f"lobe_main_{product}_dbm", f"lobe_main_{product}_deg", f"lobe_window_{product}_mv"]
+        names += [f"lobe_top_{product}_{unit}" for unit in ("db", "vb_aux", "deg")]
+        for point in range(points):
+            names += [f"lobe_{kind}_{product}_{unit}_point{point}" for kind, unit in (("ratio", "db"), ("rotation", "deg"), ("improvement", "db"))]
+    names += [f"lobe_vb_aux_point{point}" for point in range(points)]
+    for code in SLICE_CODES:
+        names += [f"lobe_vb_aux_code{code}", f"lobe_from_best_mv_code{code}"]
+    return names
+
+
+def load_lobe(label, folder):
+    """Figures of one condition's lobe run and confirm run."""
+    (sweep_run,) = find_run(Path(folder) / "sweep", "lobe")
+    (confirm_run,) = find_run(Path(folder) / "confirm", "lobe_confirm")
+    corner = read_title(sweep_run / "run.sp")
+    if read_title(confirm_run / "run.sp") != corner:
+        raise TableError(f"{folder}: lobe and lobe_confirm ran at different corners")
+
+    figures = read_figures(sweep_run)
+    require(figures, ["lobe_points"], sweep_run)
+    points = int(figures["lobe_points"])
+    require(figures, lobe_names(points), sweep_run)
+    if figures["lobe_window_mv"] > 0:
+        require(figures, ["lobe_window_low_v", "lobe_window_high_v"], sweep_run)
+        require(figures, [f"lobe_{side}_mv_code{code}" for side in ("from_low", "to_high") for code in SLICE_CODES], sweep_run)
+
+    confirm = read_figures(confirm_run)
+    require(confirm, [f"confirm_{name}_request" for name in CONFIRM_NAMES], confirm_run)
+    wanted = ["best", "low", "high"] if figures["lobe_window_mv"] > 0 else ["best"]
+    for name in CONFIRM_NAMES:
+        asked = confirm[f"confirm_{name}_request"] > 0
+        if asked != (name in wanted):
+            raise TableError(f"{confirm_run}: the {name} window was {'run' if asked else 'not run'}, against the lobe run's window")
+    require(confirm, [f"confirm_{name}_{unit}" for name in wanted for unit in ("db", "vb_aux", "low_db", "high_db")], confirm_run)
+    expected = {"best": figures["lobe_best_vb_aux"]}
+    if figures["lobe_window_mv"] > 0:
+        expected.update(low=figures["lobe_window_low_v"], high=figures["lobe_window_high_v"])
+    for name, value in expected.items():
+        if abs(confirm[f"confirm_{name}_vb_aux"] - value) > 2e-4:
+            raise TableError(f"{confirm_run}: the {name} window ran at {confirm[f'confirm_{name}_vb_aux']:.4f} V, the lobe run found {value:.4f} V")
+
+    held = read_held_code(sweep_run)
+    if abs(figures[f"lobe_vb_aux_code{held}"] - figures["lobe_held_vb_aux"]) > 1e-4:
+        raise TableError(f"{sweep_run}: the held code's vb_aux differs between the code sweep and the slice")
+
+    # the interpolated curve again, from the printed points, for the plot
+    vb_aux = [figures[f"lobe_vb_aux_point{point}"] for point in range(points)]
+    printed = [
+        {product: {f"{kind}_{unit}": figures[f"lobe_{kind}_{product}_{unit}_point{point}"] for kind, unit in (("ratio", "db"), ("rotation", "deg"))} for product in PRODUCTS}
+        for point in range(points)
+    ]
+    try:
+        curves = lobe_curves(vb_aux, printed)
+    except MeasureError as error:
+        raise TableError(f"{sweep_run}: {error}") from None
+    return {"label": label, "corner": corner, "folder": Path(folder), "figures": figures, "confirm": confirm,
+            "held": held, "points": points, "curves": curves}
+
+
+def millivolts(value):
+    return f"{1e3 * value:.1f}"
+
+
+def render_lobe(conditions, command, commit, plot_name):
+    held = conditions[0]["held"]
+    counts = sorted({entry["points"] for entry in conditions})
+    lines = [
+        ".. Generated by measure/phasor_table.py, do not edit.",
+        "",
+        "Lobe against a forced vb_aux",
+        "----------------------------",
+        "",
+        f"The lobe testbench holds code {held} and forces vb_aux from a source in the testbench, through 1 ohm into the tap side of the vb_aux filter. "
+        "At each condition it reads the generator's vb_aux at every code with the source open, runs the two-tone window with aux_en low, "
+        f"and then runs {' or '.join(str(count) for count in counts)} windows with aux_en high at vb_aux values placed from the held code's own vb_aux, "
+        "from where the auxiliary contribution is small to past the lobe's top. "
+        "Each product's ratio (dB) and rotation are interpolated between the points by a local cubic, "
+        f"and the improvement -20 log10 \\|1 - r e\\ :sup:`j theta`\\| is formed on a 0.1 mV grid. "
+        f"The {WINDOW_DB:g} dB window of a condition is the range of vb_aux where both products improve by {WINDOW_DB:g} dB or more, "
+        "and vb_aux* is the point where the worse product improves most. "
+        "The lobe_confirm testbench then runs one window at each edge and one at vb_aux*, and the confirmed columns are those windows. "
+        "An empty window has no edges, and only vb_aux* is confirmed.",
+        "",
+        "The lobe's top is the largest projection of the auxiliary contribution on the negated residual, in dB against the residual, "
+        "and its angle is the rotation there (positive leads). "
+        "The replica slice is a copy of the replica device (w=32u l=0.13u ng=16) with its drain at the auxiliary drain's running voltage at the held code. "
+        "Its gm3 zero crossing is the gate voltage where its third difference over 10 mV steps turns negative, "
+        "and its third difference is taken over 10 mV steps about the held code's vb_aux. "
+        "These are the DC quantities that a closed loop could sense.",
+        "",
+        f"This section is generated by measure/phasor_table.py from the runs named below, and {command} on commit {commit} made it.",
+        "",
+    ]
+    lines += list_table(["Column", "Corner", "Runs"], [[entry["label"], entry["corner"], f"``{entry['folder']}``"] for entry in conditions])
+
+    lines += ["**Window and best point.** Edges and vb_aux* in V, improvements of the worse product.", ""]
+    rows = []
+    for entry in conditions:
+        figures, confirm = entry["figures"], entry["confirm"]
+        if figures["lobe_window_mv"] > 0:
+            edges = [f"{figures['lobe_window_low_v']:.4f}", f"{figures['lobe_window_high_v']:.4f}"]
+            confirmed_edges = [f"{confirm['confirm_low_db']:.2f}", f"{confirm['confirm_high_db']:.2f}"]
+        else:
+            edges = ["empty", "empty"]
+            confirmed_edges = ["", ""]
+        rows.append(
+            [entry["label"], f"{figures['lobe_window_mv']:.1f}"] + edges
+            + [f"{figures[f'lobe_window_{product}_mv']:.1f}" for product in PRODUCTS]
+            + [f"{figures['lobe_best_vb_aux']:.4f}", f"{figures['lobe_best_db']:.2f}", f"{confirm['confirm_best_db']:.2f}"]
+            + confirmed_edges
+        )
+    lines += list_table(
+        ["Column", "Window (mV)", "Low edge", "High edge", "Lower window (mV)", "Upper window (mV)", "vb_aux*",
+         "Interpolated at vb_aux* (dB)", "Confirmed at vb_aux* (dB)", "Confirmed at low edge (dB)", "Confirmed at high edge (dB)"],
+        rows,
+    )
+
+    lines += [
+        f"**Generator.** The held code's vb_aux against the window, in mV, positive inside the window and above vb_aux*.",
+        "",
+    ]
+    rows = []
+    for entry in conditions:
+        figures = entry["figures"]
+        inside = figures["lobe_window_mv"] > 0
+        rows.append([
+            entry["label"], f"{figures['lobe_held_vb_aux']:.4f}",
+            f"{figures[f'lobe_from_low_mv_code{held}']:.1f}" if inside else "",
+            f"{figures[f'lobe_to_high_mv_code{held}']:.1f}" if inside else "",
+            f"{figures[f'lobe_from_best_mv_code{held}']:.1f}",
+            str(min(SLICE_CODES, key=lambda code: abs(figures[f"lobe_from_best_mv_code{code}"]))),
+        ])
+    lines += list_table(["Column", f"vb_aux at code {held} (V)", "From low edge", "To high edge", "From vb_aux*", "Code nearest vb_aux*"], rows)
+    rows = [[entry["label"]] + [f"{entry['figures'][f'lobe_vb_aux_code{code}']:.4f}" for code in SLICE_CODES] for entry in conditions]
+    lines += list_table(["Column"] + [f"Code {code} (V)" for code in SLICE_CODES], rows)
+
+    lines += ["**Residual and lobe's top.** Main residual with aux_en low, and the top of each product's lobe.", ""]
+    rows = []
+    for entry in conditions:
+        figures = entry["figures"]
+        cells = [entry["label"]]
+        for product in PRODUCTS:
+            cells += [f"{figures[f'lobe_main_{product}_dbm']:.1f}", f"{figures[f'lobe_main_{product}_deg']:.1f}"]
+        for product in PRODUCTS:
+            cells += [f"{figures[f'lobe_top_{product}_db']:.1f}", f"{figures[f'lobe_top_{product}_vb_aux']:.4f}", f"{figures[f'lobe_top_{product}_deg']:.1f}"]
+        rows.append(cells)
+    lines += list_table(
+        ["Column", "Lower (dBm)", "Lower (deg)", "Upper (dBm)", "Upper (deg)",
+         "Lower top (dB)", "Lower top at (V)", "Lower top angle (deg)", "Upper top (dB)", "Upper top at (V)", "Upper top angle (deg)"],
+        rows,
+    )
+
+    lines += ["**Replica slice.** The DC quantities at the held code, against vb_aux*.", ""]
+    rows = []
+    for entry in conditions:
+        figures = entry["figures"]
+        rows.append([
+            entry["label"], f"{figures['lobe_slice_drain_v']:.3f}", f"{figures['lobe_slice_zero_v']:.4f}",
+            f"{figures['lobe_slice_zero_from_best_mv']:.1f}", f"{figures['lobe_slice_third_ua']:.4f}",
+        ])
+    lines += list_table(["Column", "Drain (V)", "gm3 zero (V)", "gm3 zero from vb_aux* (mV)", "Third difference at held vb_aux (uA)"], rows)
+
+    lines += ["**Points.** Ratio, rotation and improvement of each product at every forced point.", ""]
+    rows = []
+    for entry in conditions:
+        figures = entry["figures"]
+        for point in range(entry["points"]):
+            cells = [entry["label"], f"{figures[f'lobe_vb_aux_point{point}']:.4f}"]
+            for product in PRODUCTS:
+                cells += [f"{figures[f'lobe_{kind}_{product}_{unit}_point{point}']:.{digits}f}" for kind, unit, digits in (("ratio", "db", 2), ("rotation", "deg", 1), ("improvement", "db", 2))]
+            rows.append(cells)
+    header = ["Column", "vb_aux (V)"]
+    for product in ("Lower", "Upper"):
+        header += [f"{product} ratio (dB)", f"{product} rotation (deg)", f"{product} improvement (dB)"]
+    lines += list_table(header, rows)
+
+    lines += [
+        f".. image:: plots/{plot_name}",
+        "",
+        "Improvement of the worse product against vb_aux, interpolated, one curve a condition. "
+        "The markers are the generator's codes at each condition, and the dashed line is the window's level.",
+    ]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def plot_lobe(conditions, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(7, 4), dpi=90)
+    for number, entry in enumerate(conditions):
+        curves, figures = entry["curves"], entry["figures"]
+        colour = f"C{number}"
+        worse = curves["worse_db"]
+        axis.plot(1e3 * curves["vb_aux"], worse, color=colour, linewidth=1, label=entry["label"])
+        codes = [figures[f"lobe_vb_aux_code{code}"] for code in SLICE_CODES]
+        inside = [vb for vb in codes if curves["vb_aux"][0] <= vb <= curves["vb_aux"][-1]]
+        marks = np.interp(inside, curves["vb_aux"], worse)
+        axis.plot(1e3 * np.array(inside), marks, "o", color=colour, markersize=3)
+        held = figures[f"lobe_vb_aux_code{entry['held']}"]
+        if curves["vb_aux"][0] <= held <= curves["vb_aux"][-1]:
+            axis.plot([1e3 * held], [np.interp(held, curves["vb_aux"], worse)], "o", color=colour, markersize=6, mfc="none")
+    axis.axhline(WINDOW_DB, color="0.5", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("vb_aux (mV)")
+    axis.set_ylabel("IMD3 improvement, worse product (dB)")
+    axis.set_ylim(bottom=-3)
+    axis.grid(color="0.9", linewidth=0.5)
+    axis.legend(fontsize=7, loc="upper left")
+    fig.text(0.01, 0.01, "Generated by measure/phasor_table.py (make lobe); dots: codes 0 to 7, ring: held code", fontsize=6, color="0.4")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path)
+    plt.close(fig)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", required=True, help="page to write")
+    parser.add_argument("--out", required=True, help="page to write, or the lobe fragment with --lobe")
     parser.add_argument("--plot", required=True, help="PNG to write, beside the page in plots/")
-    parser.add_argument("--samples", required=True, help="signoff --out folder of the mismatch samples")
+    parser.add_argument("--samples", help="signoff --out folder of the mismatch samples")
+    parser.add_argument("--lobe", action="store_true", help="write the lobe fragment from lobe runs (each FOLDER holding sweep/ and confirm/)")
+    parser.add_argument("--commit", help="commit named in the lobe fragment")
     parser.add_argument("--sample-count", type=int, default=8, help="samples that folder must hold")
-    parser.add_argument("--command", default="make phasor", help="command named in the page as its source")
+    parser.add_argument("--command", help="command named in the page as its source (default: make phasor, or make lobe)")
     parser.add_argument("conditions", nargs="+", metavar="LABEL=FOLDER", help="a condition and its signoff --out folder")
     args = parser.parse_args(argv)
 
@@ -337,11 +565,23 @@ def main(argv=None):
         labels = [label for label, _ in conditions]
         if len(set(labels)) != len(labels):
             raise TableError("a condition label is given twice")
+        if args.lobe:
+            if not args.commit:
+                raise TableError("--lobe needs --commit")
+            conditions = [load_lobe(label, folder) for label, folder in conditions]
+            if len({entry["held"] for entry in conditions}) != 1:
+                raise TableError("the conditions hold different codes")
+            page = render_lobe(conditions, f"``{args.command or 'make lobe'}``", args.commit, Path(args.plot).name)
+            plot_lobe(conditions, args.plot)
+            Path(args.out).write_text(page)
+            return 0
+        if not args.samples:
+            raise TableError("--samples is needed for the study page")
         conditions = [load_condition(label, folder) for label, folder in conditions]
         if len({entry["held"] for entry in conditions}) != 1:
             raise TableError("the conditions hold different codes")
         samples = load_samples(args.samples, args.sample_count)
-        page = render(conditions, samples, f"``{args.command}``", Path(args.plot).name)
+        page = render(conditions, samples, f"``{args.command or 'make phasor'}``", Path(args.plot).name)
     except TableError as error:
         print(f"phasor_table: {error}", file=sys.stderr)
         return 1
