@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from op_table import TableError, list_table, parse_condition, parse_figure, read_title
-from phasor import CONFIRM_NAMES, WINDOW_DB, MeasureError, lobe_curves, lobe_window
+from phasor import CONFIRM_NAMES, WINDOW_DB, MeasureError, lobe_curves
 
 CODES = (0, 4, 7)
 SLICE_CODES = tuple(range(8))
@@ -23,6 +23,7 @@ FAILURE = re.compile(r"^\s*error:", re.IGNORECASE)
 HELD = re.compile(r"^\.param\s+trim_held\s*=\s*(\d+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
 LOBE_INCLUDE = "phasor_lobe.inc"
+CORNER = re.compile(r"^(\w+), ([\d.]+) V, (-?[\d.]+) C")
 
 
 def read_figures(run):
@@ -359,12 +360,10 @@ def load_lobe(label, folder):
         require(figures, [f"lobe_{side}_mv_code{code}" for side in ("from_low", "to_high") for code in SLICE_CODES], sweep_run)
 
     confirm = read_figures(confirm_run)
-    require(confirm, [f"confirm_{name}_request" for name in CONFIRM_NAMES], confirm_run)
     wanted = ["best", "low", "high"] if figures["lobe_window_mv"] > 0 else ["best"]
     for name in CONFIRM_NAMES:
-        asked = confirm[f"confirm_{name}_request"] > 0
-        if asked != (name in wanted):
-            raise TableError(f"{confirm_run}: the {name} window was {'run' if asked else 'not run'}, against the lobe run's window")
+        if name not in wanted and f"confirm_{name}_db" in confirm:
+            raise TableError(f"{confirm_run}: a {name} window was confirmed, but the lobe run's window is empty")
     require(confirm, [f"confirm_{name}_{unit}" for name in wanted for unit in ("db", "vb_aux", "low_db", "high_db")], confirm_run)
     expected = {"best": figures["lobe_best_vb_aux"]}
     if figures["lobe_window_mv"] > 0:
@@ -391,8 +390,22 @@ def load_lobe(label, folder):
             "held": held, "points": points, "curves": curves}
 
 
-def millivolts(value):
-    return f"{1e3 * value:.1f}"
+def supply_pairs(conditions):
+    """Pairs of conditions, low supply first, that share process and temperature."""
+    groups = {}
+    for entry in conditions:
+        match = CORNER.match(entry["corner"])
+        if not match:
+            raise TableError(f"{entry['label']}: corner {entry['corner']!r} does not give process, supply and temperature")
+        process, vdd, temp = match.groups()
+        entry["vdd"] = float(vdd)
+        groups.setdefault((process, float(temp)), []).append(entry)
+    pairs = []
+    for entries in groups.values():
+        entries = sorted(entries, key=lambda entry: entry["vdd"])
+        if len(entries) >= 2 and entries[0]["vdd"] != entries[-1]["vdd"]:
+            pairs.append((entries[0], entries[-1]))
+    return pairs
 
 
 def render_lobe(conditions, command, commit, plot_name):
@@ -467,6 +480,22 @@ def render_lobe(conditions, command, commit, plot_name):
     lines += list_table(["Column", f"vb_aux at code {held} (V)", "From low edge", "To high edge", "From vb_aux*", "Code nearest vb_aux*"], rows)
     rows = [[entry["label"]] + [f"{entry['figures'][f'lobe_vb_aux_code{code}']:.4f}" for code in SLICE_CODES] for entry in conditions]
     lines += list_table(["Column"] + [f"Code {code} (V)" for code in SLICE_CODES], rows)
+
+    pairs = supply_pairs(conditions)
+    if pairs:
+        lines += [
+            "**Supply.** Conditions of equal process and temperature at two supplies. "
+            "The tracking error is the held code's vb_aux less vb_aux*, and the slope is the change of vb_aux* with the supply "
+            "that the generator does not follow.",
+            "",
+        ]
+        rows = []
+        for low, high in pairs:
+            error_low = low["figures"][f"lobe_from_best_mv_code{held}"]
+            error_high = high["figures"][f"lobe_from_best_mv_code{held}"]
+            rows.append([low["label"], high["label"], f"{error_low:.1f}", f"{error_high:.1f}",
+                         f"{(error_low - error_high) / (high['vdd'] - low['vdd']):.0f}"])
+        lines += list_table(["Low supply", "High supply", "Tracking error, low (mV)", "Tracking error, high (mV)", "Slope (mV/V)"], rows)
 
     lines += ["**Residual and lobe's top.** Main residual with aux_en low, and the top of each product's lobe.", ""]
     rows = []
