@@ -41,9 +41,11 @@ eslice_drain slice_drain 0 xdut.auxmid_p 0 1
 vslice_sense slice_drain slice_sense 0
 xslice slice_sense slice_gate 0 0 sg13_lv_nmos w=32u l=0.13u ng=16
 
-* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match. The
-* shunts converge the -40 C operating point with the decode stacks, as there.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e12
+* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match.
+* With the replica amplifier the aux-off operating point at ss 1.32 V -40 C failed
+* every stepping method with 1 Tohm shunts, so these are 10 Gohm, as in the
+* wake-up benches (about 0.1 nA a node).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e10
 
 .control
 set num_threads=1

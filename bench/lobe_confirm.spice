@@ -35,9 +35,11 @@ xload rfout_p rfout_n 0 host_load
 vforce force 0 dc {force_v}
 rforce force xdut.aux_sel {force_ohm}
 
-* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match. The
-* shunts converge the -40 C operating point with the decode stacks, as there.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e12
+* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match.
+* With the replica amplifier the aux-off operating point at ss 1.32 V -40 C failed
+* every stepping method with 1 Tohm shunts, so these are 10 Gohm, as in the
+* wake-up benches (about 0.1 nA a node).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e10
 
 * vb_aux values from the lobe bench's post, given as --at options; 0 skips a window
 vrequest_low request_low 0 {confirm_low}

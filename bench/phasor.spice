@@ -32,8 +32,10 @@ imain_n xdut.xcore.mid_n 0 dc 0 ac {-0.5*inject_main}
 iaux_p xdut.auxmid_p 0 dc 0 ac {0.5*inject_aux}
 iaux_n xdut.auxmid_n 0 dc 0 ac {-0.5*inject_aux}
 
-* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap
+* Trapezoidal at a fixed 2.5 ps step, as twotone, whose IM3 it must match. The
+* shunts converge the -40 C operating points with the decode stacks and the
+* replica amplifier, as in the lobe testbench (about 0.1 nA a node).
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e10
 
 .control
 set num_threads=1

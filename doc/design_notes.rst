@@ -8,7 +8,13 @@ Main bias and vcas
 
 The main current is a fixed copy of iref. A 0.875 copy of the reference diode feeds a PMOS mirror of 2 um length, which multiplies it by 3.7 into the main mirror diode (about 162 uA, for 10.2 mA in each 120 um main device at tt). The long mirror keeps its copy within 2 % with the 0.22 V that its output has at 1.08 V. A share of the current that rises with temperature was tried and dropped (Design failures, Temperature share of the main current), so the gain at ss 1.08 V 85 C is held by the current alone and reaches about 10.7 dB on the extracted core, short of the 11 dB we aimed at.
 
-vcas comes from a regulator. A PMOS-input OTA compares the source of the main mirror's cascode (mdiode_d) with vref and drives a PMOS pass device from vdd, which may sit in triode, against an NMOS sink. The mirror's cascode runs at the core cascode's current density, so its source stands for the main drains (mid_p, mid_n), which follow it within 10 to 30 mV. vref is 0.4 of the supply from an rppd divider. The main drains sit at the supply through the coils, so this keeps the split of the drain headroom between the main device and its cascode the same at every corner, and the main pair's IM3 residual with it. A target that did not follow the supply cut the improvement at ff_hot from 10.7 to 4.4 dB (Design failures). The main drains sit at 0.38 to 0.56 V over the corners and crossings (Operating point), so the main pair keeps 100 mV or more of margin. The row ``vcas_loop_stability`` reads the regulator's phase margin by Middlebrook injection at the mirror cascode's gate. At 1.08 V and cold the target lies above what the pass device can reach, the pass device sits in triode, the loop gain falls below unity and vcas sits near vdd. The testbench then prints 180 degrees, since a loop whose gain never reaches unity cannot ring.
+vcas comes from a regulator, and the regulator must stay out of dropout at every corner and crossing. A PMOS-input OTA compares a replica of the main drains with a target vref and drives a PMOS pass device from vdd against an NMOS sink. The replica is one main finger on vb_main under a 12 um slice of the core cascode, with its drain on vdd so that the slice sees the core cascode's Vds. The old sense node, the source of the main mirror's cascode, has its cascode drain on vb_raw and read 4 to 39 mV away from the main drains (Design failures). The slice is 17 % denser than the core cascode, which reads about 6 mV low and cancels the OTA's offset, so the main drains stay within 8 mV of vref everywhere.
+
+At 1.08 V the supply must hold the main pair with 50 mV of margin, the core cascode's gate-source voltage and the pass. At ss_cold these are about 0.32, 0.66 and 0.08 V, so they barely fit, and at ss 1.08 V 85 C the main pair needs about 0.355 V while the cascode needs only about 0.61 V. A target that does not move with temperature cannot serve both, so vref is about half the supply less 0.4 of a short-channel NMOS diode. The diode's drop falls with temperature and with fast devices, as the core cascode's Vgs does, so the target rises there. It is 0.33 V at ss_cold, 0.36 V at ss 1.08 V 85 C, 0.42 V at tt, 0.50 V at ff_hot, 0.47 V at ff 1.32 V -40 C, 0.39 V at ff 1.08 V 85 C and 0.44 V at ss 1.32 V -40 C (Operating point). At ff_hot 0.50 V leaves the main mirror cascode 53 mV of margin, where the old 0.53 V left it 3 mV in triode.
+
+The pass is 512 um at 30 to 45 uA, in weak inversion, so it saturates at about 0.08 V at -40 C and 0.13 V at 85 C. While cas_on is low a second tail of 150 uA is switched in, which keeps the wake-up slew of the 30 pF on vcas near what it was. The row ``vcas_loop_gain`` reads the DC loop gain (20 dB or more), ``vcas_drain_error`` the main drains against vref (10 mV or less) and ``vcas_loop_stability`` the phase margin (45 degrees or more), at the three corners and at both crossings of each. The testbench breaks the loop at the gates of the slice and of the mirror cascode together, because the mirror cascode closes a second path to the OTA through vb_raw and vb_main, and a break at the slice alone read 6 to 7 dB too little gain. It loads the drains with the output match and the host load, and a loop gain that never reaches unity stops it with an error. On the extracted core the loop gain is 20.8 to 34.7 dB, the drain error 0.4 to 7.6 mV and the phase margin 75 to 85 degrees (``signoff sim`` of vcas_loop at the seven conditions on commit 8c61c7a).
+
+At ss_cold and at ss 1.08 V 85 C the pass still sits 9 and 25 mV inside triode, and at ff 1.08 V 85 C it keeps 40 mV. We gave the main pair its 50 mV rather than the pass, and the loop gain stays at 20.8 dB or more there, so the regulator holds the drains within 1 mV at both slow 1.08 V points. The open items list the pass's margin with its attempts.
 
 The divider's foot is switched by bias_on, so it draws nothing in power-down. The row ``bias_startup`` ramps the supply of the bias blocks in 10 ns and in 10 us and checks the main mirror current 2 us later.
 
@@ -17,11 +23,13 @@ Auxiliary bias
 
 On the first circuit, a sweep of vb_aux from a forced source (a copy of the converged two-tone deck, run outside the benches) put the best auxiliary density between 0.8 and 1.0 uA/um at every corner and crossing. The bias copies a current density onto the auxiliary pair, with a small offset that the trim code sets.
 
-The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode whose gate is on vcas through its own core pin (cas_rep). A PMOS feed drives its cascode drain (rep_fb), and a level-shift rppd drops 0.33 V from rep_fb to the replica gate (rep), so the replica is diode connected around its cascode. The ladder hangs from rep and carries 14 uA to its sink, which also sets the drop across the level shift. The taps sit 9 to 36 mV below rep, and each code moves vb_aux by 3.8 mV, or about 8 % of auxiliary current, at tt. The top offset was cut from 11 to 9.2 mV in this release, half a code, because the new main bias had moved the tt optimum to between codes 4 and 5.
+The replica (32 um, the auxiliary finger) carries about 49 uA, or 1.5 uA/um, under a cascode whose gate is on vcas through its own core pin (cas_rep). A PMOS feed drives its cascode drain (rep_fb), and an NMOS-input amplifier drives the replica gate (rep) so that rep_fb sits about 0.2 V under vcas. The replica cascode then keeps a Vds of its own gate-source voltage less 0.2 V at every corner, 92 mV or more of saturation margin (Operating point), where the level shift of the previous release left it 76 mV in triode at ff_hot. No fixed shift could do that, because the one that saturated the cascode at ff_hot starved the feed at ss_cold. rep_fb is not held on vcas itself, because at ss_cold vcas sits about 80 mV under the supply and the feed would be in triode. A 28 kohm resistor in the amplifier's vcas leg sets the 0.2 V.
 
-Because the replica cascode's gate now sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. In a copy of the wake-up deck at ss_cold, run outside the benches without the tone on commit 5253722 with the pass and tail of the present regulator, vb_aux stayed under its running value through the charge and came within 1 mV of the held copy by 800 ns after reset, where the first release had left it 131 mV high when charge fell. The section Wake-up and ready below gives what this now allows. The replica cascode keeps 50 mV of margin everywhere but at ff_hot and at ff 1.08 V 85 C, where the main drains run high (the open items give the figures).
+The amplifier's output sources the ladder's 14 uA, and the feed now carries the replica alone, scaled so that vb_aux stays within 1.7 mV of where it was at every code and condition. The ladder hangs from rep, the taps sit 9 to 36 mV below it, and each code moves vb_aux by 3.8 mV, or about 8 % of auxiliary current, at tt.
 
-The replica gate node carries a 5 pF cap_cmim, which is the dominant pole of the loop. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source and reads the phase margin at every corner.
+Because the replica cascode's gate sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. The section Wake-up and ready below gives what this allows.
+
+The loop has two high-impedance nodes, rep_fb (a feed against a cascode) and rep (the amplifier output with its 5 pF). Without compensation its phase margin was -6.7 degrees at tt. A 1 pF capacitor from rep_fb to rep splits the two poles. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source, at the three corners and at both crossings of each, and reads 85 to 89 degrees with a DC loop gain of 50 to 56 dB on the extracted core (``signoff sim`` of replica_loop at the seven conditions on commit 8c61c7a). The loop's phase does not reach -180 degrees below 20 GHz, because above a few GHz it is a capacitive divider, so its gain margin is unbounded and the testbench prints the least phase margin above unity instead.
 
 Tap selector
 ------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 43 come from a review of the drawn core and from a review of the plan for the second release, whose labels (D1 to D12, P1 to P5) the rows give where they apply.
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 43 come from a review of the drawn core and from a review of the plan for the second release, whose labels (D1 to D12, P1 to P5) the rows give where they apply. Rows 44 to 55 come from a review of the second release by simulation and from a review of the third-release plan (labels R and T).
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,63 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - moderate
      - Known-answer tests of compression_levels, the compression fit and settle_fit.fit. The datasheet takes its source column per row, and the README lists every tool that ``make test`` needs.
      - ``tests/test_fit.py``, ``tests/test_settle_fit.py`` and ``tests/test_datasheet_table.py``.
+   * - 44
+     - R3: the vcas regulator is in dropout at ss_cold (DC loop gain -4.8 dB, main drains 52 mV under target) and marginal at ss 1.08 V 85 C (+0.5 dB, 32 mV under).
+     - serious
+     - The regulator senses a drain replica, its target falls with the supply less a diode term that rises with temperature and fast devices, and its pass runs in weak inversion. The loop gain is 20.8 dB or more and the drains within 7.6 mV at every corner and crossing. The pass still sits up to 25 mV inside triode at the slow 1.08 V points, listed in the open items.
+     - Rows ``vcas_loop_gain`` and ``vcas_drain_error`` at the three corners and both crossings of ss_cold and ff_hot; the fault tests/faults/vcas_narrow_pass.patch on ``vcas_drain_error``; ``make op``.
+   * - 45
+     - R4: the vcas loop testbench printed a phase margin of 180 degrees where it found no unity crossing, so the row could not fail there, and the lowest computed margin was not in CI.
+     - moderate
+     - The testbench computes the phase and gain margins and stops with an error where the loop gain has no unity crossing. The break takes both gates that close the loop.
+     - Rows ``vcas_loop_stability`` at the three corners and both crossings of ss_cold and ff_hot (75 degrees or more).
+   * - 46
+     - R5: the replica cascode was 76 mV and the main mirror cascode 3 mV into triode at ff_hot.
+     - serious
+     - An NMOS-input amplifier drives the replica gate and holds the replica cascode's drain 0.2 V under vcas (92 mV or more of margin). The vcas target at ff_hot came down to 0.50 V, which leaves the main mirror cascode 53 mV.
+     - ``make op`` (Operating point page), every corner and crossing.
+   * - 47
+     - R6: start-up was shown for the main mirror current only, not for vcas, the replica loop and vb_aux, nor at the 1.08 V crossings.
+     - moderate
+     - In part. The wake-up bench starts the whole analog top from its power-down operating point (now converged without ngspice's transient fallback), so vcas, the replica loop and vb_aux start together, and vb_aux at the ready edge and the output 50 to 150 ns after the tone are compared with a copy held at its running point. It runs at the three corners and at ss_cold with 1.08 V, 85 C and 1.32 V, -40 C, and make crossings adds the ff crossings. A bench with iref ramped slowly and a row for each loop's held value is not built yet and is in the open items.
+     - Rows ``ready_aux_bias`` (three corners and the two ss crossings), ``wakeup_drift`` and ``bias_startup``; open items (signoff/pending).
+   * - 48
+     - R7: the design notes put the auxiliary cascode in weak inversion, and phasor_dc's scope was not stated.
+     - moderate
+     - The notes give its inversion coefficient (about 2.5 at tt, from its gm/Id against the weak-inversion value of the same device) and say that phasor_dc holds the auxiliary drains and leaves out the cascode's share.
+     - Design notes, The auxiliary path as a phasor.
+   * - 49
+     - R8: bias_settle and vcas_loop loaded the drains with bare 4.25 nH coils.
+     - moderate
+     - Every loop testbench (bias_settle, bias_startup, vcas_loop and replica_loop) loads the drains with the output match and the host load.
+     - The four testbenches; row ``bias_startup``; rows ``vcas_loop_stability`` and ``replica_loop_stability``.
+   * - 50
+     - R9: the pending rows cited bleed, capacitor and 64 um cascode attempts that could not be rerun.
+     - moderate
+     - Each attempt that the open items cite is a patch or a record under signoff/attempts with its result in its first lines. The bleed and capacitor patches were rerun on this circuit.
+     - signoff/attempts.
+   * - 51
+     - R10: the compression bench's measures were not cleared between drive steps.
+     - moderate
+     - Each step sets its measures to a marker first, and a measure left at the marker, or a window that reads zero, stops the run.
+     - Rows ``p1db`` and ``vds_compression`` on the compression bench.
+   * - 52
+     - T2: the replica cascode cannot keep 50 mV in a cascoded diode under a fixed level shift.
+     - serious
+     - The replica amplifier of row 46, with a 1 pF Miller capacitor across the replica for the loop's two high-impedance nodes.
+     - ``make op``; rows ``replica_loop_stability`` at the three corners and both crossings of ss_cold and ff_hot (85 degrees or more).
+   * - 53
+     - T3: regulating vcas after the lobe is judged would undo the lobe.
+     - serious
+     - vcas is regulated first, and the lobe tables are taken on the regulated circuit. The lobe table before the change is kept in the design notes beside the one after.
+     - ``make lobe`` (Auxiliary path phasors page); Design notes, The lobe of the auxiliary contribution.
+   * - 54
+     - T4: a 12-point sweep cannot resolve a 15 mV window.
+     - serious
+     - The window's edges and vb_aux* come from the phasor interpolated between points (ratio in dB and rotation), and each is confirmed by a window of its own, whose figure is the one printed.
+     - ``make lobe``; the synthetic-lobe tests in tests/test_lobe.py.
+   * - 55
+     - T6: improvement judged on one product only.
+     - moderate
+     - The lobe study takes each product's window and their intersection, and prints the improvement of the worse product.
+     - ``make lobe``; the tests of unequal product windows in both orders in tests/test_lobe.py.

@@ -182,3 +182,68 @@ Running-state operating point with the decode stacks
 ----------------------------------------------------
 
 With the NAND4 decode, the running-state operating point of the two-tone and convergence benches failed every stepping method at ss_cold, at ss 1.32 V -40 C and in the ss_cold mismatch samples, and ngspice fell back to a transient, which the old binary tree did not need. The figures of that CI run (commit 31bbfbf) matched the previous release's within 0.01 dB, but a fallback leaves no guarantee that a node has settled. The stacks of the unselected codes leave nodes between off devices, which at -40 C are tied only by gmin. Both benches now put 1 Tohm from every node to ground, as the wake-up benches do, and the operating point converges by gmin stepping at those conditions.
+
+vcas sensed at the mirror node
+------------------------------
+
+The regulator held the source of the main mirror's cascode at its target, but that cascode's drain sits on vb_raw rather than near the supply, so its source read 4 to 39 mV away from the main drains. The regulator now senses a separate drain replica (one main finger under a core cascode slice with its drain on vdd), whose cascode sees the core cascode's Vds.
+
+vcas loop broken at one gate
+----------------------------
+
+With the testbench's break at the drain replica's cascode gate alone, the loop gain read 6 to 7 dB low (22.6 against 29.4 dB at tt). The main mirror cascode's gate on vcas closes a second path to the OTA through vb_raw and vb_main. Both gates now sit on the break node.
+
+vcas pass in strong inversion
+-----------------------------
+
+At 320 uA in 128 um the pass needed about 0.18 V to saturate and dropped out at 1.08 V (loop gain -4.8 dB at ss_cold). It is now 512 um at 30 to 45 uA in weak inversion, and a second tail switched in while cas_on is low keeps the wake-up slew.
+
+vcas target from a fixed current through a resistor
+---------------------------------------------------
+
+An offset made by a fixed current through a resistor followed the resistors' absolute value, 10 to 25 % over the passive corners, and put the target at 0.65 V at ff_hot. The target is now a ratio divider with an NMOS diode term.
+
+Wide diode loads in the vcas OTA
+--------------------------------
+
+With 16 um diode loads the OTA's loads kept only 47 mV of margin at ff 1.08 V 85 C. They are now 4 um, with the sink at 16 um to keep the mirror ratio.
+
+Replica cascode drain on vcas
+-----------------------------
+
+Holding rep_fb exactly on vcas would leave the replica feed in triode at ss_cold, where vcas sits within 80 mV of the supply. A 28 kohm resistor in the amplifier's vcas leg holds rep_fb about 0.2 V under vcas instead.
+
+Replica feed kept with a sink copy
+----------------------------------
+
+Keeping the 120 um feed and taking the ladder's 14 uA back out of rep_fb with a copy of the ladder sink moved the replica current by 2.2 to 5.2 uA through the channel-length modulation of feed and sink at their new Vds, which put vb_aux 2.4 to 6.5 mV low. A 32 um sink of 4 um length, which is no copy of the 8 um, 1 um sink, cost 7 to 19 uA and 10 to 20 mV. There is no sink now, and the feed is scaled to 93.4 um.
+
+Replica amplifier input under a narrow diode
+--------------------------------------------
+
+With an 8 um, 0.5 um or a 16 um, 1 um PMOS diode above it, the amplifier's input device kept 35 to 49 mV of margin at ss_cold, and a 2 um, 2 um input made it 44 mV, because strong inversion raised its Vdsat more than its Vgs. A 32 um, 1 um diode in weak inversion gives 83 mV.
+
+Replica loop without compensation
+---------------------------------
+
+With the amplifier driving rep, the loop had two high-impedance nodes and -6.7 degrees of phase margin at tt. 1 pF from rep_fb to rep splits the poles, for 85 degrees or more.
+
+Pull-down on the replica amplifier's tail
+-----------------------------------------
+
+Pulling the amplifier's tail to vss in power-down left the power-down operating point at ss_cold without a solution. The resistor node above the tail is pulled instead, and the tail follows it through the resistor.
+
+Measures that find nothing in a loop testbench
+----------------------------------------------
+
+signoff marks a row as not measured when any measure of its run fails, so a loop testbench that looked for an optional -180 degree crossing with meas lost every figure where there was none. The crossing is now tested on the vectors before its meas runs.
+
+String comparison in an ngspice control block
+---------------------------------------------
+
+In the lobe testbench, ``if $name eq high`` compared nothing and was silently false, so a confirm window was skipped. The testbench now loops over a list variable and indexes it.
+
+Lobe edge read on a steep flank
+-------------------------------
+
+At ss 1.32 V -40 C the lobe rises to 20.8 dB within about 15 mV, and with points 10 to 11 mV apart the interpolation placed the low edge where its own confirm window read 5.61 dB. The confirmed figure is the one the Auxiliary path phasors page prints, so the page shows the miss. Closer points there, or a second window at a corrected edge, would fix it.

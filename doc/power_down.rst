@@ -1,7 +1,7 @@
 Power-down levels
 =================
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. Only the ladder floats, between a feed and a sink that are both off. The shutdown bench measures the supply current once this state has settled (0.43 uA at ff_hot in the CI run of commit dcc76aa).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current once this state has settled (0.43 uA at ff_hot in the CI run of commit dcc76aa).
 
 .. list-table::
    :header-rows: 1
@@ -30,9 +30,18 @@ When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, w
    * - aux_sel and vb_aux
      - vss
      - ``xsel_off`` and ``xaux_off`` in the auxiliary bias
-   * - rep (replica gate) and the ladder
-     - floating between their off feed and sink, 0.29 V at ss_cold and 0.23 V at ff_hot, which draws no current because both ends are off
-     - their feeds turn off with pbias and nbias
+   * - vcas regulator: drain replica (sense_mid), OTA nodes and pass gate
+     - sense_mid, vreg_a and vreg_b at vss, vreg_g at vdd
+     - ``xsense_off``, ``xva_off``, ``xvb_off`` and ``xvg_off``
+   * - vcas target divider and its supply resistor
+     - vdd, because its foot is open and no current flows
+     - ``xvref_en``, NMOS switch on bias_on at the foot
+   * - rep (replica gate), rep_fb and the ladder
+     - vss, so every tap sits at vss too
+     - ``xrep_off`` and ``xfb_off`` in the auxiliary bias
+   * - replica amplifier: input resistor node (amp_shift) and mirror gate (amp_load)
+     - amp_shift at vss, which takes the tail with it through the resistor, and amp_load at vdd
+     - ``xshift_off`` and ``xload_off``
    * - comparator tail (ibias)
      - vss
      - ``xclamp_bias`` in the ready comparator
