@@ -54,8 +54,10 @@ xslice slice_sense_p slice_sense_n slice_gate_p slice_gate_n slice_aux_p slice_a
 + slice_cas slice_cas_rep slice_rep slice_rep_fb 0 qualinea_core
 
 * The third difference is a tenth of a uA on 8 mA. It agrees within 1e-5 uA from reltol 1e-6
-* to 1e-8, while 1e-9 fails to converge.
-.option reltol=1e-8 vntol=1e-11 abstol=1e-15
+* to 1e-8, while 1e-9 fails to converge. 1 Gohm from each node to ground converges the
+* operating point at ss 1.32 V -40 C with the replica amplifier, where 10 Gohm and
+* none fail every stepping method. A linear shunt adds nothing to a third difference.
+.option reltol=1e-8 vntol=1e-11 abstol=1e-15 rshunt=1e9
 
 .control
 set num_threads=1

@@ -215,6 +215,79 @@ What limits the design is ff 1.08 V 85 C. There the auxiliary contribution is 17
 
 The study also prints the DC third difference of a replica slice of the core, with the gate offsets scaled like the gates' RF coupling. The phasor_dc testbench holds the slice's auxiliary drains (auxmid) at their running voltage, so the auxiliary cascode carries a fixed current there. Its third difference is that of the main and auxiliary pairs alone, and it leaves out the cascode's share of the contribution described above. On every condition of the study it keeps its sign over the eight codes, so a DC sensor would find no null to servo to. A closed loop on the auxiliary bias would need an RF sensor.
 
+The lobe of the auxiliary contribution
+-------------------------------------
+
+With vb_aux forced by a source in the lobe testbench (``make lobe``, outside CI), the auxiliary contribution traces a lobe. Near turn-on it is small and lags the residual by 40 to 140 degrees, between the lobe's top and the point where the contribution turns back it stays within about 30 degrees of the opposite phase, and past its top its magnitude falls steeply. The figure that combines the circuit's capacity with the generator's tracking is the 6 dB window, the range of vb_aux over which both products improve by 6 dB or more. The window's edges and the best point vb_aux* come from the interpolated phasor and are each confirmed by a window of their own (the Auxiliary path phasors page has the method and every point).
+
+We ran the study twice: on the circuit before the vcas regulator and the replica amplifier were changed (``make -j 3 lobe`` on commit cc8cbd3, whose circuit is that of commit df8d982), and on the regulated circuit (``make -j 8 lobe`` on commit 446ef51). Improvements are those of the worse product, confirmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Window before (mV)
+     - vb_aux* before (dB)
+     - Held code from the edges before (mV)
+     - Window now (mV)
+     - vb_aux* now (dB)
+     - Held code from the edges now (mV)
+   * - tt
+     - 30.4
+     - 10.98
+     - 15.0, 15.5
+     - 30.3
+     - 8.98
+     - 18.3, 12.0
+   * - ss_cold
+     - 29.5
+     - 10.96
+     - 10.1, 19.5
+     - 31.5
+     - 10.19
+     - 16.6, 14.9
+   * - ff_hot
+     - 37.3
+     - 10.94
+     - 22.4, 14.8
+     - 31.4
+     - 8.33
+     - 19.2, 12.2
+   * - ss 1.08 V 85 C
+     - 37.8
+     - 10.32
+     - 15.9, 21.9
+     - 35.7
+     - 9.10
+     - 18.4, 17.3
+   * - ff 1.32 V -40 C
+     - 12.4
+     - 7.21
+     - 9.9, 2.5
+     - 18.6
+     - 7.73
+     - 15.8, 2.8
+   * - ff 1.08 V 85 C
+     - empty
+     - 3.82
+     - none
+     - empty
+     - 3.70
+     - none
+   * - ss 1.32 V -40 C
+     - 25.6
+     - 20.61
+     - 0.5, 25.2
+     - 33.5
+     - 24.20
+     - 8.2, 25.3
+
+Regulation moved the windows by a few mV and kept their widths, except at ff 1.32 V -40 C, which opened from 12.4 to 18.6 mV, and at ss 1.32 V -40 C, which opened from 25.6 to 33.5 mV. The best points at tt and ff_hot fell by about 2.5 dB, because the main drains there now sit 60 mV lower (0.42 and 0.51 V against 0.48 and 0.56 V), which raises the main residual by about 2 dB (-79.5 against -81.5 dBm on the lower product at tt). At ff 1.08 V 85 C the window stays empty, and no vb_aux gives more than 3.7 dB. The lobe's top there is 8.4 dB short of the residual on the lower product and 9.0 dB on the upper one (7.6 and 8.5 dB before), so the shortfall is the circuit's capacity, not its trim, and that is the next step of the plan. Before regulation the low edge at ss 1.32 V -40 C confirmed at 5.61 dB, because the lobe rose to 20.8 dB within about 15 mV there (Design failures, Lobe edge read on a steep flank).
+
+The held code's vb_aux rose by 2 to 5 mV with the regulator, because the replica cascode's gate is on vcas and vcas moved. At tt it now sits 3.5 mV above vb_aux*, nearer code 3, and the unheld search at tt picks code 3 (0.2 dB better than code 4 in its walk), so the trim_agreement row is open until the bias law is refitted. The generator does not follow the supply: at ss -40 C the held code is 2.3 mV above vb_aux* at 1.08 V and 6.1 mV below it at 1.32 V, so vb_aux* rises about 35 mV/V faster than the generator, as the third-release review found.
+
+The study also prints the DC quantities of a replica slice that a closed loop could sense, its gm3 zero crossing and its third difference at the held code. The slice's gm3 zero crossing sits 236 to 304 mV above vb_aux* at every condition (239 to 311 mV before regulation), and its third difference at the held code is positive everywhere (0.29 to 0.43 uA), so vb_aux* follows neither within 4 mV. A closed loop on the auxiliary bias would need an RF sensor.
+
 Two-tone step convergence
 -------------------------
 
