@@ -22,9 +22,11 @@ xload rfout_p rfout_n 0 host_load
 * slice: a second core with every pin held at the running voltage of its net in the
 * driver above, which the copies read without loading it. Holding the pins at fixed
 * values instead leaves an operating point that often fails to converge.
-* Both main gates copy vb_main and both aux gates vb_aux, which carry no DC current
-* to the gates, so the nanovolts to which the driver converges move both sides
-* together and do not reach the differential current.
+* Both main gates copy the mean of the driver's main gates and both aux gates the
+* mean of its aux gates, so the nanovolts to which the driver converges move both
+* sides together and do not reach the differential current. The gates are copied
+* rather than vb_main and vb_aux, because the node shunts below draw about 0.4 nA
+* through the 2.6 kohm aux feeds, 1 uV.
 vsweep sweep 0 dc 0
 eslice_drain_p slice_drain_p 0 xdut.drain_p 0 1
 eslice_drain_n slice_drain_n 0 xdut.drain_n 0 1
@@ -34,8 +36,8 @@ eslice_rep slice_rep 0 xdut.rep 0 1
 eslice_rep_fb slice_rep_fb 0 xdut.rep_fb 0 1
 eslice_auxmid_p slice_auxmid_p 0 xdut.auxmid_p 0 1
 eslice_auxmid_n slice_auxmid_n 0 xdut.auxmid_n 0 1
-eslice_gate base_gate 0 xdut.vb_main 0 1
-eslice_aux base_aux 0 xdut.vb_aux 0 1
+bslice_gate base_gate 0 v=(v(xdut.gate_p)+v(xdut.gate_n))/2
+bslice_aux base_aux 0 v=(v(xdut.aux_p)+v(xdut.aux_n))/2
 
 * vsweep is half the differential step of the main gates
 estep_gate_p slice_gate_p base_gate sweep 0 1

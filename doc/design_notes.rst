@@ -170,7 +170,7 @@ The study on this circuit (``make phasor`` on commit c004f12, except that the vc
      - 17.2 dB
      - +3.0 dB, -15 degrees
 
-The figures are those of the lower product. The Auxiliary path phasors page has both products, the drain-to-output transfers, the DC slice and the 8 mismatch samples at ff 1.08 V 85 C (2.94 to 4.28 dB).
+The figures are those of the lower product. The Auxiliary path phasors page has both products, the drain-to-output transfers, the DC slice and the 8 mismatch samples at ff 1.08 V 85 C (3.20 to 3.89 dB on the regulated circuit, make phasor on commit 446ef51, against 2.94 to 4.28 dB on commit c004f12).
 
 We found this by trying to pin the phase of the auxiliary path, which the second-release plan proposed. Copies of the two-tone window deck, run outside the benches on the circuit of commit 5a0fd34, gave these improvements at code 4:
 
