@@ -22,9 +22,11 @@ xdut vdd 0 rfin_p rfin_n rfout_p rfout_n iref aux_en trim0 trim1 trim2 bias_on c
 xload rfout_p rfout_n 0 host_load
 
 * The decode stacks of the tap selector leave nodes between off devices, and at
-* -40 C the operating point otherwise falls back to a transient. 1 Tohm from
-* each node to ground adds about 1 pA a node.
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e12
+* -40 C the operating point otherwise falls back to a transient. With 1 Tohm from
+* each node to ground the half-step window at ff_hot stalled near 0.04 ps with the
+* replica amplifier and the regulated vcas, its step collapsed, and 10 Gohm (about
+* 0.1 nA a node, as in the lobe and phasor testbenches) runs it through.
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=trap rshunt=1e10
 
 .control
 set num_threads=1

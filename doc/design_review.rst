@@ -180,7 +180,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 34
      - Lowering vcas to saturate its feed puts the main pair in triode at ss 1.08 V 85 C.
      - serious
-     - vcas comes from a regulator whose pass device may sit in triode, which holds the main drains at 0.4 of the supply. The main pair keeps 100 mV or more of margin at every corner and crossing.
+     - vcas comes from a regulator whose pass device may sit in triode, which holds the main drains at 0.4 of the supply. The main pair keeps 100 mV or more of margin at every corner and crossing. The regulator of row 44 replaced this one.
      - ``make op`` (Operating point page); row ``vcas_loop_stability``; row ``bias_startup``.
    * - 35
      - A capacitor alone at the auxiliary cascode source leaves the phase moving with the code, about 0.28 degrees per % of gm.
@@ -230,7 +230,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
    * - 44
      - R3: the vcas regulator is in dropout at ss_cold (DC loop gain -4.8 dB, main drains 52 mV under target) and marginal at ss 1.08 V 85 C (+0.5 dB, 32 mV under).
      - serious
-     - The regulator senses a drain replica, its target falls with the supply less a diode term that rises with temperature and fast devices, and its pass runs in weak inversion. The loop gain is 20.8 dB or more and the drains within 7.6 mV at every corner and crossing. The pass still sits up to 25 mV inside triode at the slow 1.08 V points, listed in the open items.
+     - The regulator senses a drain replica, its target is about half the supply less 0.4 of an NMOS diode's drop, which makes it rise with temperature and with fast devices, and its pass runs in weak inversion. The loop gain is 20.8 dB or more and the drains within 7.6 mV at every corner and crossing. The pass still sits up to 25 mV inside triode at the slow 1.08 V points, listed in the open items.
      - Rows ``vcas_loop_gain`` and ``vcas_drain_error`` at the three corners and both crossings of ss_cold and ff_hot; the fault tests/faults/vcas_narrow_pass.patch on ``vcas_drain_error``; ``make op``.
    * - 45
      - R4: the vcas loop testbench printed a phase margin of 180 degrees where it found no unity crossing, so the row could not fail there, and the lowest computed margin was not in CI.

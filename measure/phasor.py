@@ -129,29 +129,15 @@ def study_figures(off, on_by_code, pin_dbm, load_ohm, window_s=WINDOW_S):
 
 def read_slice_log(path, codes=SLICE_CODES):
     """DC third differences in uA that the phasor_dc deck printed, aux off and at each code."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-
     thirds = {}
-    with open(path, errors="replace") as stream:
-        for number, line in enumerate(stream, 1):
-            if not line.lstrip().startswith("dc_third_ua_"):
-                continue
-            match = SLICE_LINE.match(line)
-            if not match:
-                raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}")
-            name, key, text = match.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: unparsed value in {line.strip()[:60]!r}") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {name} is not finite")
-            key = "off" if key == "off" else int(key[4:])
-            if key in thirds:
-                raise MeasureError(f"{path}:{number}: {name} printed twice")
-            thirds[key] = value
+    for name, value in read_deck_log(path, "dc_third_ua_", SLICE_LINE).items():
+        key = name[len("dc_third_ua_"):]
+        if key == "off":
+            thirds["off"] = value
+        elif re.fullmatch(r"code\d+", key):
+            thirds[int(key[4:])] = value
+        else:
+            raise MeasureError(f"{path}: unparsed figure {name}")
 
     missing = [f"dc_third_ua_{key if key == 'off' else f'code{key}'}" for key in ["off", *codes] if key not in thirds]
     if missing:
@@ -187,8 +173,8 @@ def slice_figures(thirds, codes=SLICE_CODES):
     return check_finite(results)
 
 
-def read_deck_log(path, prefix):
-    """Figures that a lobe deck printed as 'name = value', each once, for names that start with prefix."""
+def read_deck_log(path, prefix, pattern=DECK_LINE):
+    """Figures that a deck printed as 'name = value', each once, for names that start with prefix."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
@@ -200,7 +186,7 @@ def read_deck_log(path, prefix):
                 raise MeasureError(f"{path}:{number}: the run reports {line.strip()[:60]!r}")
             if not line.lstrip().startswith(prefix):
                 continue
-            match = DECK_LINE.match(line)
+            match = pattern.match(line)
             if not match:
                 raise MeasureError(f"{path}:{number}: unparsed line {line.strip()[:60]!r}")
             name, _, text = match.groups()
