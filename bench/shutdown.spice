@@ -1,4 +1,4 @@
-* qualinea power-down: supply current once settled, and the drain kick
+* qualinea power-down: supply current about 1 us after en falls, and the drain kick
 
 .include ../netlist/qualinea.spice
 .include host.spice

@@ -46,7 +46,7 @@ Pins
      - asynchronous reset, active low, released synchronously
    * - en
      - input
-     - 1 runs the driver, 0 powers it down. Power-down needs no clock.
+     - 1 runs the driver, 0 powers it down. Power-down needs no clock. Raise en only once vdd is within 1.08 to 1.32 V. While the supply ramps, ready can rise before the bias has settled.
    * - aux_en
      - input
      - 1 biases the auxiliary pair, 0 holds vb_aux at vss
@@ -60,12 +60,12 @@ Pins
 Power-down
 ----------
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that could turn a device on is then held at a rail (the Power-down levels page lists each node and the device that holds it). The analog blocks then draw 0.43 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit dcc76aa).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that could turn a device on is then held at a rail (the Power-down levels page lists each node and the device that holds it). About 1 us after en falls, the analog blocks draw 0.72 uA at ff_hot, against the 5 uA that the specification allows (shutdown bench, extracted core, CI run of commit c98e227).
 
 Wake-up
 -------
 
-The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots`` on commit 94abdc8, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit dcc76aa. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at every corner and crossing, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready).
+The event times below come from the model run under the sequencer RTL (tb/wakeup_trace_tb.sv through ``make plots`` on commit 94abdc8, before the vcas regulator and the replica amplifier, en 20 ns after a clock edge), and the ready time of the transistors from the wake-up bench in the CI run of commit c98e227. The sequencer runs from the 32 MHz clock. After en rises it takes two cycles to synchronise, then raises bias_on and charge together. While charge is high, passes short the 5 kohm filter resistors of vb_main and vb_aux, so the 10 pF and 5 pF filter capacitors charge from the mirror within a few cycles. charge falls after eight cycles, cas_on rises one cycle later, and ready rises once the bias-ready comparator has reported settled and at least eleven cycles have passed since cas_on. The comparator compares the filtered vb_main with the unfiltered mirror node, and its output is ignored while charge shorts the two. The wait after cas_on lets vb_aux come within 2 mV of its running value at tt and ff_hot, after the kick that the cascodes give it when they switch on (Design notes, Wake-up and ready). At ss_cold and at ss 1.08 V 85 C it is 2.49 and 2.76 mV when ready rises (open items ready_aux_bias). The output at 1 us is unaffected.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The event times below come from the model run under the sequencer RTL (tb/wakeup
 Performance
 -----------
 
-The table holds every row of the specification and of the project, with its limit and its figure at each corner. Rows taken at one corner, or at a supply and temperature crossing (named in the row), show only the corners that they run at, and rows with mismatch samples show the worst sample. The figures come from the CI run named in the first line of the table, and the last column gives their source. The transistor rows run on the extracted core with the other blocks as schematics.
+The table holds every row of the specification and of the project, with its limit and its figure at each corner. Rows taken at one corner, or at a supply and temperature crossing (named in the row), show only the corners that they run at, and rows with mismatch samples show the worst sample. The figures come from the CI run named in the first line of the table, and the last column gives their source. The transistor rows run on the extracted core with the other blocks as schematics. The search at tt picks code 3, so the twotone rows at tt are taken at code 3, and the other corners hold code 4. The replica loop's phase margin is read at the replica gate, inside the Miller loop across the replica, and the margin at the amplifier's input is lower.
 
 .. include:: datasheet_figures.rst
 
@@ -107,9 +107,9 @@ The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \
      - OIP3 error, code 0 (dB)
      - P1dB error (dB)
    * - tt
-     - 0.091
-     - 0.066
-     - 0.076
+     - 0.009
+     - 0.014
+     - 0.068
    * - ss_cold
      - 0.008
      - 0.036
@@ -119,13 +119,13 @@ The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \
      - 0.098
      - 0.021
 
-These figures come from ``make model-corners`` on the working tree that became commit 94abdc8. CI runs the model bench at tt only, where the rows model_agreement, model_agreement_end, model_p1db and model_monotonic apply, and its figures are in the table above. The model costs ten two-tone windows, ten operating-point transients, one stepped single tone and one bias transient a corner, about 8 CPU minutes.
+The tt row comes from the model bench in the CI run of commit c98e227. The ss_cold and ff_hot rows come from ``make model-corners`` on the working tree that became commit 94abdc8, before the vcas regulator and the replica amplifier. CI runs the model bench at tt only, where the rows model_agreement, model_agreement_end, model_p1db and model_monotonic apply, and its figures are in the table above. The model costs ten two-tone windows, ten operating-point transients, one stepped single tone and one bias transient a corner, one ngspice at a time, and took 14.8 minutes at tt in the CI run of commit c98e227.
 
-The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' windows and the stepped single tone as points.
+The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' windows and the stepped single tone as points (``make model-corners`` on commit 94abdc8, before the vcas regulator and the replica amplifier).
 
 .. image:: plots/power.png
 
-The full sweep at every code and corner is too long for CI, so it uses the model. The plot below gives the model's IMD3 improvement at -20 dBm a tone against the trim code at each corner, with the fitted transistor windows at codes 0, 4 and 7 as points. ``make trim-track`` on commit 0912a1c found the best transistor code at 4 at tt, 5 at ss_cold and 3 at ff_hot (the Design notes, section Trim tracking).
+The full sweep at every code and corner is too long for CI, so it uses the model. The plot below gives the model's IMD3 improvement at -20 dBm a tone against the trim code at each corner, with the fitted transistor windows at codes 0, 4 and 7 as points. It comes from the same ``make model-corners`` run. ``make trim-track`` on commit 0912a1c, also before the vcas regulator and the replica amplifier, found the best transistor code at 4 at tt, 5 at ss_cold and 3 at ff_hot (the Design notes, section Trim tracking). On the present circuit the search at tt picks 3.
 
 .. image:: plots/trim.png
 
@@ -139,6 +139,6 @@ The matched core is drawn by layout/core.py with main, auxiliary and replica dev
 S-parameters
 ------------
 
-The differential S-parameters of each corner are in doc/sparam/qualinea_tt.s2p, qualinea_ss_cold.s2p and qualinea_ff_hot.s2p (100 ohm ports, extracted core). They were written by ``make touchstone`` from the sparam bench on the circuit of commit 3d5704a, which is unchanged in the commits since.
+The differential S-parameters of each corner are in doc/sparam/qualinea_tt.s2p, qualinea_ss_cold.s2p and qualinea_ff_hot.s2p (100 ohm ports, extracted core). They were written by ``make touchstone`` from the sparam bench on the circuit of commit 3d5704a, before the vcas regulator and the replica amplifier. The sparam bench of the CI run of commit c98e227 gives S11, S21 and S22 within 0.3 dB of these files from 0.1 to 10 GHz at each corner, and the small S12 within 0.7 dB.
 
 .. image:: plots/stability.png

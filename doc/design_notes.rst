@@ -29,7 +29,7 @@ The amplifier's output sources the ladder's 14 uA, and the feed now carries the 
 
 Because the replica cascode's gate sits on vcas, which is charged while bias_on is high, the replica loop stays closed during the fast charge. The section Wake-up and ready below gives what this allows.
 
-The loop has two high-impedance nodes, rep_fb (a feed against a cascode) and rep (the amplifier output with its 5 pF). Without compensation its phase margin was -6.7 degrees at tt. A 1 pF capacitor from rep_fb to rep splits the two poles. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source, at the three corners and at both crossings of each, and reads 85 to 89 degrees with a DC loop gain of 50 to 56 dB on the extracted core (``signoff sim`` of replica_loop at the seven conditions on commit 8c61c7a). The loop's phase does not reach -180 degrees below 20 GHz, because above a few GHz it is a capacitive divider, so its gain margin is unbounded and the testbench prints the least phase margin above unity instead.
+The loop has two high-impedance nodes, rep_fb (a feed against a cascode) and rep (the amplifier output with its 5 pF). Without compensation its phase margin was -6.7 degrees at tt. A 1 pF capacitor from rep_fb to rep splits the two poles. The row ``replica_loop_stability`` breaks the loop at the replica gate with a series source, at the three corners and at both crossings of each, and reads 85 to 89 degrees with a DC loop gain of 50 to 56 dB on the extracted core (``signoff sim`` of replica_loop at the seven conditions on commit 8c61c7a). Note that the replica gate lies inside the local loop that the Miller capacitor closes from rep_fb back to rep, so this is not the margin of the whole loop. Read at the amplifier's input (rep_fb), where the whole loop passes, the margin is lower. The loop's phase does not reach -180 degrees below 20 GHz, because above a few GHz it is a capacitive divider, so its gain margin is unbounded and the testbench prints the least phase margin above unity instead.
 
 Tap selector
 ------------
@@ -83,7 +83,7 @@ The sequencer raises bias_on and charge two clock cycles after en, holds charge 
 
 The comparator watches vb_main against the unfiltered mirror node vb_raw, with about 20 mV of offset. It cannot watch vb_aux, because neither an NMOS- nor a PMOS-input pair has input range at 0.37 to 0.47 V, and vb_aux sits at vss with aux_en low. With the fast charge working, vb_main reaches vb_raw during charge, and in the bias_settle run at tt settled is high from 172 ns after bias_on, 78 ns before charge falls. Its synchroniser is held clear while charge is high, so settled is seen two cycles after charge falls and the counter sets ready. The comparator decides only when vb_main lags the mirror. In the copy without fast charge it trips 414 ns after bias_on, still before the counter's 640 ns, so it holds ready back only if vb_main is slower than that, for example with a weak reference current. The comparator is therefore a backstop that did not bind in any run of this release.
 
-What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains up by about 0.35 V, which couples through the auxiliary devices' gate-drain capacitance into the auxiliary gates and kicks vb_aux up by 10 to 14 mV. vb_aux then relaxes through its filter, whose 5 pF also sees the 2 pF coupling capacitors of the auxiliary gates through 2.6 kohm, with a time constant near 90 ns at tt. The same coupling capacitors tie vb_aux to vb_main, whose filter is slow on purpose (the row ``bias_filter`` holds its time constant at 70 ns or more), so while vb_main creeps up after charge it drags vb_aux with it. That is worst with slow transistors at 1.08 V and 85 C, where vb_main is still 20 mV low when cas_on rises. In the wakeup bench vb_aux stays within 2 mV of the held copy from these times after en:
+What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains up by about 0.35 V, which couples through the auxiliary devices' gate-drain capacitance into the auxiliary gates and kicks vb_aux up by 10 to 14 mV. vb_aux then relaxes through its filter, whose 5 pF also sees the 2 pF coupling capacitors of the auxiliary gates through 2.6 kohm, with a time constant near 90 ns at tt. The same coupling capacitors tie vb_aux to vb_main, whose filter is slow on purpose (the row ``bias_filter`` holds its time constant at 70 ns or more), so while vb_main creeps up after charge it drags vb_aux with it. That is worst with slow transistors at 1.08 V and 85 C, where vb_main is still 20 mV low when cas_on rises. Before the vcas regulator and the replica amplifier, vb_aux stayed within 2 mV of the held copy in the wakeup bench from these times after en:
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ What does bind is vb_aux. Switching the cascodes on steps the auxiliary drains u
      - 437 ns
      - 0.004 mV
 
-The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. At the ready edge with the tone from en, the output sits 0.014, 0.027 and 0.005 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
+The "within 2 mV" column comes from runs of the same circuit with the earlier wait of seven cycles (vb_aux does not depend on when ready rises), and the last column from the final RTL. Seven cycles (556 ns) met the row at the three corners (1.12, 1.36 and 0.37 mV) but left 3.35 mV at ss 1.08 V 85 C and 2.11 mV at ss 1.32 V -40 C, so the wait is eleven cycles and both slow crossings are rows in CI (``ready_aux_bias_low_supply_hot`` and ``ready_aux_bias_high_supply_cold``). A charge of six cycles instead of eight, tried with a wait of seven, left vb_aux 3.7 mV off at tt, because the fast-charge kick then has less time to decay. The 500 ns that we aimed at needs a smaller cascode kick, or a comparator with a threshold of a few mV that holds ready while vb_main still moves, and stays an open item. On the present circuit, the CI run of commit c98e227 gives vb_aux 0.07, 2.49 and 0.06 mV from the held copy at the ready edge at tt, ss_cold and ff_hot, 2.76 mV at ss 1.08 V 85 C and 0.19 mV at ss 1.32 V -40 C, so ss_cold and ss 1.08 V 85 C miss the 2 mV row (open items ready_aux_bias). In the same run, at the ready edge with the tone from en, the output sits 0.008, 0.016 and 0.004 dB from the held copy at tt, ss_cold and ff_hot (row ``ready_settled``).
 
 The whole-circuit wake-up is split over two benches, each with a copy held at its running point. The wakeup bench applies the tone 950 ns after en and reads ready, vb_aux at the ready edge, the amplitude at 1 us and over the last 100 ns. Before the tone nothing is faster than the 1 ns clock edges, so its maximum step is 1 ns, and from the tone on the truncation error at reltol 1e-5 holds the step near 5 ps. The bench ends 150 ns after the tone starts, so the last 100 ns begin 50 ns after it, longer than the 30 ns that a two-tone window settles for. The wakeup_edge bench applies the tone from en and stops once ready has risen. Its figure is the ratio of two amplitudes that one step carries alike, so it runs at reltol 1e-4 with the step bound at 10 ps from the start, 42 points a period of the tone. At tt a copy of the wakeup bench with the old fixed 10 ps bound over the whole run (145,000 points against 44,000) gave the same figures to four digits (vb_aux 0.5937 against 0.5935 mV at the ready edge, settle 0.00711 dB, drift 0.00658 dB, gain 12.275 dB), on the earlier tap selector and wait. On commit 94abdc8, copies of both benches with the maximum step set to 2.5 ps over the whole run, half the step that the truncation error holds during the tone, gave at ss 1.08 V 85 C vb_aux 1.569 against 1.564 mV at the ready edge, settle 0.00679 against 0.00680 dB and drift 0.00561 against 0.00561 dB (wakeup). On the working tree after commit be1cbe1, the wakeup_edge deck with its 10 ps bound, and a copy with a 5 ps bound, gave ready_db 0.01405 and 0.01403 dB at tt and 0.02713 and 0.02709 dB at ss_cold, against 0.01403 and 0.02710 dB from the CI run of be1cbe1 at reltol 1e-5 (folders build/exp/we_a, we_b, we_ss and we_ss_half). The same tree's wakeup deck, ending 150 ns after the tone, gave drift 0.00672 and 0.00614 dB at tt and ss 1.08 V 85 C against 0.00652 and 0.00561 dB with the window 100 ns later, and the same gain to 0.001 dB (12.274 and 10.629 dB; folders build/exp/wk_w3_*). A copy of that deck with the maximum step set to 2.5 ps over the whole run gave, at ss 1.08 V 85 C, drift 0.00613 against 0.00614 dB, settle 0.00679 against 0.00680 dB, vb_aux 1.569 against 1.564 mV at the ready edge and gain 10.646 against 10.629 dB (folder build/exp/wk_half_ss85). So these figures are converged well inside their limits.
 
@@ -327,7 +327,7 @@ At 5 ps gear reads the aux-on product 15 dB high, which is how the first circuit
 Trim tracking
 -------------
 
-The code that an unheld search would pick at each corner and crossing is the design's key figure, because the code is chosen once at tt and held everywhere else. ``make trim-track`` runs the two-tone search walk at every condition (trim_search set to 1), on the extracted core, on commit 0912a1c. The penalty is how much higher the held code's IM3 lies than the best code's.
+The code that an unheld search would pick at each corner and crossing is the design's key figure, because the code is chosen once at tt and held everywhere else. ``make trim-track`` runs the two-tone search walk at every condition (trim_search set to 1), on the extracted core, on commit 0912a1c, before the vcas regulator and the replica amplifier (the section The lobe of the auxiliary contribution gives the code that the search at tt picks now). The penalty is how much higher the held code's IM3 lies than the best code's.
 
 .. list-table::
    :header-rows: 1
@@ -389,7 +389,7 @@ Driver model
 
 The model takes a1, a3 and a5 of codes 0, 4 and 7, and of aux off, from two-tone windows at -35 and -20 dBm. The other codes are linear in each complex coefficient against their running vb_aux, which at tt rises 3.87 mV a code, so this is the same as linear in the code there. DC derivative sweeps, which the first model used, cannot follow the IM3 null, because the cancellation is a phasor sum at 2.4 GHz, and they ranked the codes the wrong way. Above the peak envelope power of the -20 dBm window, \|x\|\ :sup:`2` is held, so the polynomial cannot turn the gain back up, and a Rapp limiter scaled to unity there carries compression. A limiter acting at every drive added IM3 that the polynomial cancelled only at the two fit drives, 2.3 dB off at -25 dBm.
 
-The model bench at tt on commit 94abdc8 (``signoff sim``, run folder build/exp/f_model) gave 26.35 against 26.44 dBm of OIP3 at code 4 (0.09 dB), 23.72 against 23.79 dBm at code 0 (0.07 dB), and a P1dB of 5.79 against 5.87 dBm (0.08 dB), with the output rising with drive from -40 to +10 dBm at every code. Copies of the comparison window at the interpolated codes, run outside the benches, gave 24.98 against 25.34 dBm at code 2 and 26.01 against 26.31 dBm at code 5. ``make model-corners``, run on the working tree that became commit 94abdc8, gave errors of 0.008 and 0.036 dB at codes 4 and 0 at ss_cold and 0.093 and 0.098 dB at ff_hot.
+The model bench at tt on commit 94abdc8, before the vcas regulator and the replica amplifier (``signoff sim``, run folder build/exp/f_model), gave 26.35 against 26.44 dBm of OIP3 at code 4 (0.09 dB), 23.72 against 23.79 dBm at code 0 (0.07 dB), and a P1dB of 5.79 against 5.87 dBm (0.08 dB), with the output rising with drive from -40 to +10 dBm at every code. Copies of the comparison window at the interpolated codes, run outside the benches, gave 24.98 against 25.34 dBm at code 2 and 26.01 against 26.31 dBm at code 5. ``make model-corners``, run on the working tree that became commit 94abdc8, before the vcas regulator and the replica amplifier, gave errors of 0.008 and 0.036 dB at codes 4 and 0 at ss_cold and 0.093 and 0.098 dB at ff_hot.
 
 Simulated windows in CI
 -----------------------
@@ -458,3 +458,5 @@ The clean-clone CI run of commit be1cbe1, which changed only documents after dcc
 * The model bench keeps one ngspice at a time and sets a time-out of 36 minutes, three times the 12 it needs on that machine.
 
 The wake-up figures at both step bounds are in the Wake-up and ready section. On the be1cbe1 run the three changes would have saved about 24 of the 170.5 CPU minutes. The twotone windows (4335 s there), which the specification's mismatch rows set, are not cut. The clean-clone CI run of commit 2f7201f, on the same machine, took 23.2 minutes of wall time and 136.9 minutes of CPU time (user). Its longest runs were the model bench (11.8 minutes, against its time-out of 36) and the three wakeup_edge runs (6.4 to 6.6 minutes each). The wakeup runs took 935 s in all, against 1348 s on be1cbe1, and the compression run took 179 s, against 284 s.
+
+The clean-clone CI run of commit c98e227, with the vcas regulator and the replica amplifier, took 29.5 minutes of wall time and 177 minutes of CPU time (user) on an otherwise idle machine with 8 cores. That is over the 150 core-minutes that we budget (open item ci_budget). Its longest runs were the model bench (14.8 minutes) and the three wakeup_edge runs (8.6 to 9.1 minutes each).

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 43 come from a review of the drawn core and from a review of the plan for the second release, whose labels (D1 to D12, P1 to P5) the rows give where they apply. Rows 44 to 55 come from a review of the second release by simulation and from a review of the third-release plan (labels R and T).
+The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand. They worked cases through it by hand and reported the faults they could show. A second reading of the plan added two more cases (15 and 16). Each row gives the failing case, its severity, what was changed, and the run or test that now covers it. Rows 17 and 18 are faults that the first simulations found in the plan itself, and rows 20 to 24 are faults that a review of the first circuit found by simulating it in copies of its own decks. Rows 28 to 43 come from a review of the drawn core and from a review of the plan for the second release, whose labels (D1 to D12, P1 to P5) the rows give where they apply. Rows 44 to 55 come from a review of the second release by simulation and from a review of the third-release plan (labels R and T), and row 56 from a reading of the documents against the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - T2: the replica cascode cannot keep 50 mV in a cascoded diode under a fixed level shift.
      - serious
      - The replica amplifier of row 46, with a 1 pF Miller capacitor across the replica for the loop's two high-impedance nodes.
-     - ``make op``; rows ``replica_loop_stability`` at the three corners and both crossings of ss_cold and ff_hot (85 degrees or more).
+     - ``make op``; rows ``replica_loop_stability`` at the three corners and both crossings of ss_cold and ff_hot (85 degrees or more, read at the replica gate inside the Miller loop across the replica, and lower at the amplifier's input).
    * - 53
      - T3: regulating vcas after the lobe is judged would undo the lobe.
      - serious
@@ -287,3 +287,8 @@ The plan was read by reviewers who had no part in it, with only the requirements
      - moderate
      - The lobe study takes each product's window and their intersection, and prints the improvement of the worse product.
      - ``make lobe``; the tests of unequal product windows in both orders in tests/test_lobe.py.
+   * - 56
+     - Result tables quoted the circuit before the vcas regulator, and the replica loop margin was read inside its Miller loop.
+     - moderate
+     - Tables from the CI run of c98e227, margin quoted as read at the replica gate.
+     - README, Datasheet.

@@ -1,7 +1,7 @@
 Power-down levels
 =================
 
-When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current once this state has settled (0.43 uA at ff_hot in the CI run of commit dcc76aa).
+When en falls, the sequencer clears bias_on, charge, cas_on and ready at once, without the clock. Every bias node that can turn a device on is then held at a rail, so that no current source is left half on. The shutdown bench measures the supply current about 1 us after en falls (0.72 uA at ff_hot in the CI run of commit c98e227).
 
 .. list-table::
    :header-rows: 1
