@@ -119,7 +119,7 @@ The model is a complex-envelope description of the driver, y = s(t) (a1 x + a3 \
      - 0.098
      - 0.021
 
-The tt row comes from the model bench in the CI run of commit c98e227. The ss_cold and ff_hot rows come from ``make model-corners`` on the working tree that became commit 94abdc8, before the vcas regulator and the replica amplifier. CI runs the model bench at tt only, where the rows model_agreement, model_agreement_end, model_p1db and model_monotonic apply, and its figures are in the table above. The model costs ten two-tone windows, ten operating-point transients, one stepped single tone and one bias transient a corner, one ngspice at a time, and took 14.8 minutes at tt in the CI run of commit c98e227.
+The tt row comes from the model bench in the CI run of commit c98e227. The ss_cold and ff_hot rows come from ``make model-corners`` on the working tree that became commit 94abdc8, before the vcas regulator and the replica amplifier. CI runs the model bench at tt only, where the rows model_agreement, model_agreement_end, model_p1db and model_monotonic apply, and its figures are in the table above. The model costs ten two-tone windows, ten operating-point transients, one stepped single tone and one bias transient a corner.
 
 The plot below sweeps the model over 30 dB of drive at code 4 and tt, with the transistors' windows and the stepped single tone as points (``make model-corners`` on commit 94abdc8, before the vcas regulator and the replica amplifier).
 
